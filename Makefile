@@ -1,0 +1,39 @@
+# batchopexg
+
+PDK_ROOT ?= /opt/pdk
+override PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+CELLS := clock_gen chopper_in cap_network ota cmfb chopper_out lowpass
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist sim check test clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem needs a ~/.xschem folder or it may exit 1 without a netlist
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "symbols missing in $*"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build spec
+
+# checks
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test:
+	python3 -m pytest -q tests
+
+check: netlist test
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit $$?; \
+	done

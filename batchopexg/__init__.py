@@ -1,0 +1,1 @@
+"""batchopexg measurement code."""

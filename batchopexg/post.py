@@ -1,0 +1,166 @@
+"""Figures of each bench, from the files its deck wrote.
+
+Run as `python3 -m batchopexg.post BENCH [FOLDER]` after the deck. FOLDER
+defaults to $SIGNOFF_DIR. Prints one `name = value` line for each figure and
+exits non-zero when a figure can't be computed.
+"""
+
+import math
+import os
+import sys
+
+from batchopexg import measure
+
+CHOP_PERIOD = 20e-6
+CHOP_FREQUENCY = 1 / CHOP_PERIOD
+NOMINAL_GAIN = 100.0
+
+# run lengths of the decks; a run that stopped early gives no figure
+STOP = {"tran_dc": 600e-6, "tran_gain": 2.3e-3, "tran_offset": 400e-6,
+        "cmrr": 1.3e-3, "psrr": 1.3e-3, "startup": 600e-6}
+
+# startup is judged against the gain the channel must have, not its own end value
+STARTUP_INPUT = 2.5e-3
+STARTUP_TOLERANCE = 0.02
+STARTUP_GAIN_DB = (39.5, 40.5)
+STARTUP_EN_RISE = 50e-6
+STARTUP_RAMP_END = 10e-6
+
+
+def tran_dc(folder):
+    data = measure.read_table(os.path.join(folder, "tran_dc.dat"), ["time", "out", "in", "idd"])
+    t, stop = data["time"], STOP["tran_dc"]
+    output = measure.period_average(t, data["out"], stop, CHOP_PERIOD, 10)
+    inputs = measure.period_average(t, data["in"], stop, CHOP_PERIOD, 10)
+    supply = measure.period_average(t, data["idd"], stop, CHOP_PERIOD, 10)
+    return {"gain_db": measure.signed_db(output / inputs), "idd_ua": supply * 1e6}
+
+
+def tran_gain(folder):
+    data = measure.read_table(os.path.join(folder, "tran_gain.dat"), ["time", "out", "in"])
+    t, stop = data["time"], STOP["tran_gain"]
+    start = stop - 2e-3
+    output = measure.fourier(t, data["out"], 1e3, start, stop)
+    inputs = measure.fourier(t, data["in"], 1e3, start, stop)
+    return {"gain_db": measure.phase_gain_db(output / inputs)}
+
+
+def tran_offset(folder):
+    data = measure.read_table(os.path.join(folder, "tran_offset.dat"), ["time", "out"])
+    t, stop = data["time"], STOP["tran_offset"]
+    output = measure.average(t, data["out"], stop - 200e-6, stop)
+    return {"offset_uv": output / NOMINAL_GAIN * 1e6}
+
+
+def _rejection(folder, bench, disturbance):
+    data = measure.read_table(os.path.join(folder, f"{bench}.dat"), ["time", "out", "in", disturbance])
+    t, stop = data["time"], STOP[bench]
+    start = stop - 1e-3
+    signal_gain = (measure.fourier(t, data["out"], 2e3, start, stop)
+                   / measure.fourier(t, data["in"], 2e3, start, stop))
+    disturbance_gain = (measure.fourier(t, data["out"], 1e3, start, stop)
+                        / measure.fourier(t, data[disturbance], 1e3, start, stop))
+    if abs(disturbance_gain) == 0:
+        raise measure.MeasureError(f"{bench}: no response to the disturbance at all")
+    return 20 * math.log10(abs(signal_gain) / abs(disturbance_gain))
+
+
+def cmrr(folder):
+    return {"cmrr_db": _rejection(folder, "cmrr", "common")}
+
+
+def psrr(folder):
+    return {"psrr_db": _rejection(folder, "psrr", "supply")}
+
+
+def _read_values(path, names):
+    try:
+        with open(path) as handle:
+            pairs = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise measure.MeasureError(f"can't read {path}: {error}") from error
+    values = {}
+    for pair in pairs:
+        if len(pair) != 2:
+            raise measure.MeasureError(f"{path}: unparsed line {pair}")
+        try:
+            values[pair[0]] = float(pair[1])
+        except ValueError as error:
+            raise measure.MeasureError(f"{path}: unparsed line {pair}") from error
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise measure.MeasureError(f"{path}: missing {missing}")
+    return values
+
+
+def _loop(folder, bench):
+    data = measure.read_table(os.path.join(folder, f"{bench}.dat"), ["frequency", "re", "im"])
+    return measure.phase_margin(data["frequency"], data["re"] + 1j * data["im"])
+
+
+def stb_ota(folder):
+    values = _read_values(os.path.join(folder, "stb_ota_op.txt"), ["input_cm", "output_diff"])
+    offset = measure.worst([values["input_cm"], values["output_diff"]])
+    return {"pm_deg": _loop(folder, "stb_ota"), "input_dc_mv": abs(offset) * 1e3}
+
+
+def stb_cmfb(folder):
+    return {"pm_deg": _loop(folder, "stb_cmfb")}
+
+
+def noise(folder):
+    data = measure.read_table(os.path.join(folder, "noise.dat"), ["frequency", "density"])
+    floor = measure.harmonic_noise(data["frequency"], data["density"], CHOP_FREQUENCY)
+    return {"white_nv": floor * 1e9}
+
+
+def startup(folder):
+    data = measure.read_table(os.path.join(folder, "startup.dat"), ["time", "late", "tied"])
+    t, stop = data["time"], STOP["startup"]
+    low, high = (STARTUP_INPUT * 10 ** (gain / 20) for gain in STARTUP_GAIN_DB)
+    figures = []
+    for case, start in (("late", STARTUP_EN_RISE), ("tied", STARTUP_RAMP_END)):
+        final = measure.period_average(t, data[case], stop, CHOP_PERIOD, 5)
+        if not low <= final <= high:
+            raise measure.MeasureError(
+                f"startup {case}: output ends at {final * 1e3:.2f} mV, "
+                f"outside {low * 1e3:.1f} to {high * 1e3:.1f} mV")
+        settled = measure.settle_time(t, data[case], final, STARTUP_TOLERANCE, start, 5 * CHOP_PERIOD)
+        figures.append(settled * 1e6)
+    return {"settle_us": figures}
+
+
+BENCHES = {
+    "tran_dc": tran_dc,
+    "tran_gain": tran_gain,
+    "tran_offset": tran_offset,
+    "cmrr": cmrr,
+    "psrr": psrr,
+    "stb_ota": stb_ota,
+    "stb_cmfb": stb_cmfb,
+    "noise": noise,
+    "startup": startup,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m batchopexg.post {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except measure.MeasureError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        for each in value if isinstance(value, list) else [value]:
+            print(f"{name} = {each:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,24 @@
+* batchopexg psrr: 50 mVpp supply ripple at 1 kHz, 1 mVpp differential at 2 kHz
+.include spice/batchopexg.spice
+.include benches/channel_fixture.spice
+
+* every transient starts from a 10 us supply ramp, because the flip-flops of
+* clock_gen leave the DC operating point ambiguous
+vsupply vdd ripple pwl(0 0 10u {vdd})
+vripple ripple 0 sin(0 25m 1k)
+venable en 0 {vdd}
+vinp elp 0 sin({vdd/2} 0.25m 2k 0 0 0)
+vinn eln 0 sin({vdd/2} 0.25m 2k 0 0 180)
+
+.save v(outp) v(outn) v(elp) v(eln) v(vdd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20n 1.3m 0 50n uic
+let out = v(outp) - v(outn)
+let in = v(elp) - v(eln)
+let supply = v(vdd)
+wrdata psrr.dat out in supply
+.endc
+.end

@@ -1,0 +1,21 @@
+* batchopexg tran_offset: both inputs at the same level
+.include spice/batchopexg.spice
+.include benches/channel_fixture.spice
+
+* every transient starts from a 10 us supply ramp, because the flip-flops of
+* clock_gen leave the DC operating point ambiguous
+vsupply vdd 0 pwl(0 0 10u {vdd})
+venable en 0 {vdd}
+vinp elp 0 {vdd/2}
+vinn eln 0 {vdd/2}
+
+.save v(outp) v(outn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20n 400u 0 50n uic
+let out = v(outp) - v(outn)
+wrdata tran_offset.dat out
+.endc
+.end

@@ -1,0 +1,85 @@
+Design notes
+============
+
+Failures met while building the first channel, each with its cause and the fix.
+Figures are from schematic runs at the corner named.
+
+Build and simulation
+--------------------
+
+Netlists with every device missing
+   The shell environment carried another kit's name in PDK, which the
+   Makefile took over its own default, so xschem loaded that kit's rc file and
+   wrote "IS MISSING" for every device. The Makefile now pins the kit with
+   ``override`` and refuses any netlist that holds "IS MISSING".
+
+Operating point of the whole channel
+   With clock_gen's flip-flops in the circuit the DC operating point failed
+   after gmin and source stepping. Every transient bench now starts from a
+   10 us supply ramp with ``uic``, as the chip itself does, and the bias
+   current ramps with the supply.
+
+Timestep too small at a chopper edge
+   The transient stopped now and then with "trouble with node inp" at a
+   phase edge, and with "trouble with node prb" on the GOhm-level bias line.
+   The first clock_gen drove the 40 um switches with 110 to 150 ps edges.
+   The benches got the input pads' capacitance (0.5 pF), and the global
+   options are ``method=gear reltol=1e-4``.
+
+A run that stopped early still gave a figure
+   The post-processing took "the last ten periods" of whatever the run wrote,
+   so a run that died at 345 us read as a gain. Each bench now states its run
+   length and the figures are taken from windows that end there.
+
+OTA and CMFB
+------------
+
+Low DC gain
+   The first folded cascode reached only 57 to 59 dB, because the short input
+   devices and a short PMOS cascode loaded the folding nodes. Input cascodes
+   whose gate rides on the tail node, L = 3 um folding sources, L = 1.5 um PMOS
+   cascodes and gain-boosted NMOS cascodes brought it to 72 to 79 dB.
+
+Output common mode off by 75 mV
+   A diode-loaded CMFB amplifier could not absorb 1 to 3 uA of imbalance
+   between sources and sinks within a 20 MHz crossing. A mirror load makes CMC
+   a high-impedance node, and 30 kOhm with 3 pF to VDD integrates the error
+   out while keeping the phase margin at 60 degrees or more.
+
+Start-up deadlock at ss_cold
+   VBPC waited on BN and BN waited on a mirror cascoded by VBPC, so nothing
+   started and BIASOK read high falsely. The mirror feeding BN has no cascode,
+   and the BIASOK share now passes through a VBPC cascode.
+
+Pseudo-resistor bias spread
+   The first PRB sink, a stack of narrow devices fed from a wide diode, gave
+   0.5 to 2.8 GOhm over the corners because the two widths have different
+   thresholds in weak inversion. The diode and the stack are now the same
+   0.5 um x 4 um cell.
+
+Chopper switches and clock generator
+------------------------------------
+
+Switch resistance at ss_cold
+   At ss_cold the transmission gates sit near threshold at mid-supply. 8 um
+   devices gave 6.3 kOhm; 40 um devices (8 fingers) give 1.72 kOhm. The
+   output chopper went from 4 um to 8 um for 9.4 kOhm, 3% of the low-pass
+   resistor.
+
+Counter race in clock_gen
+   The first reset counter used transmission-gate flip-flops clocked by an
+   inverter pair, and one edge could advance two stages during the clock
+   skew. It was replaced by latches on the non-overlapping phases.
+
+Capacitor network and low-pass
+------------------------------
+
+Reset switch too weak at ss_cold
+   A 0.3 um reset switch had 7.8 MOhm at ss_cold, where body effect leaves
+   about 0.1 V of overdrive, so the input common mode relaxed with a 38 us time
+   constant. It is 2 um wide now, traded against its gate leakage (0.85 pA at
+   ff_cold).
+
+Sub-pA currents in characterisation
+   With the default gmin and abstol the pseudo-resistor currents flipped sign.
+   The characterisation decks use abstol and gmin of 1e-15.

@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan went through two reviews before and during the first build. Each row
+gives the failing case, how bad it is, what was done, and the row or run that
+covers it. Rows whose part is not built yet point at signoff/pending, where the
+same case is listed.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R1
+     - The thin-oxide input pair draws a few pA of gate current, more when hot.
+       An unbiased pseudo-resistor passes about 1 pA at ss_cold, so XP and XN
+       drift down until the pair cuts off. Mismatch of the pseudo-resistors
+       adds DC differential at YP-YN.
+     - blocks the specification
+     - Each pseudo-resistor gate sits at PRB, made by a replica in the ota's
+       bias branch whose source is VCM, so the device stays at 2 to 5 GOhm at
+       every corner. Input devices are kept at or under 5 um2 of gate.
+     - project rows input_dc (every corner) and input_dc_mismatch (20
+       samples), both from stb_ota; function and gain at ss_cold
+   * - R2
+     - With the choppers parked in one phase during reset, Cin stores the
+       input itself and the output swings one-sided after EN rises, far out of
+       the headroom with 2.5 mV in.
+     - blocks the specification
+     - While RST is high clock_gen holds PH1 and PH2 both on, so AP and AN sit
+       together at the input common mode.
+     - startup, judged on the unaveraged low-pass output with 2.5 mV in
+   * - R3
+     - A supply ramp, or IBIAS restored, with EN already high leaves XP and XN
+       near 0 V with the loop open.
+     - costs margin
+     - RST = not (EN and BIASOK), and BIASOK comes from the ota's bias branch.
+     - startup, second case with EN tied high through the ramp
+   * - R4
+     - Circuit faults aimed at tran_dc can't catch a logic, layout or model
+       fault.
+     - blocks the check
+     - Each fault is paired with the check it trips. The two circuit faults
+       trip function_tt. The model, layout and logic faults come with their
+       parts and are listed in signoff/pending until then.
+     - the [[fault]] entries of signoff/batchopexg.toml
+   * - R5
+     - The test injection skips the electrodes and reads 4 tau_e / T more gain
+       than the signal path, 1.13% at the ss corners.
+     - stretch margin
+     - The tester formula divides by (1 + 4 R_s Cin / T) and the test_mode
+       bench compares with the DC signal-path gain.
+     - test_gain (stretch), not built yet, listed in signoff/pending
+   * - R6
+     - The CPU estimates had no slack.
+     - costs margin
+     - cmrr and psrr run 1.3 ms with the Fourier sum over the last 1 ms, and
+       tran_offset runs 0.4 ms.
+     - wall time of each step, printed by .ci/run
+   * - R7
+     - The outputs were specified at VOCM +- 0.25 V while the headroom allows
+       +- 0.125 V per side.
+     - minor
+     - The outputs are specified at VOCM +- 0.125 V per pin.
+     - tran_gain at ss_cold; datasheet output range
+   * - R8
+     - One 2 kOhm input switch at 85 C alone gives 8.9 nV/rtHz, over the
+       8 nV line for switches, pseudo-resistors and bias.
+     - minor
+     - That line is 10 nV/rtHz. The total estimate stays well under 60.
+     - noise_white
+   * - R9
+     - VTEST up to 200 mV steps each OTA output beyond its swing.
+     - costs margin
+     - VTEST is specified from 0 to 100 mV.
+     - test_gain at ss_cold, not built yet
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - S1
+     - With EN tied high, BIASOK rises while VDD is still ramping and VOCM is
+       only about 0.3 V. Reset then opens before XP and XN reach their common
+       mode, and only the pseudo-resistors can lift them (9 to 22 ms).
+     - blocks the specification
+     - clock_gen keeps RST high for two to four whole CLK periods after EN and
+       BIASOK are both high, counted by a small counter held in reset until
+       then, so VDD, the bias and the OTA inputs settle first. The startup
+       bench judges the output against the level that the gain limits allow
+       (236.6 to 264.9 mV for 2.5 mV in), not against its own last value.
+     - startup, both cases
+   * - S2
+     - During reset both phases of chopper_out are on too, which joins YP and
+       YN, so the OTA offset is not stored on Cin. After EN rises the OTA
+       asks for 110 times its offset and clips until the pseudo-resistors
+       recentre it.
+     - blocks the specification
+     - clock_gen gives chopper_out its own phases PO1 and PO2, both off while
+       RST is high. The startup run with a 6 mV OTA offset is not built yet.
+     - startup; the offset case is listed in signoff/pending
+   * - S3
+     - The pseudo-resistor's gate is fixed at PRB while its Y-side terminal
+       swings +- 125 mV, so its current grows exponentially and R Cfb falls
+       from 80 us toward 3 us. The gain at +- 2.5 mV in drops by 1 to 2 dB.
+     - costs margin
+     - Not fixed in this cut. A gate bias that follows the device's own
+       terminals is the planned fix.
+     - listed in signoff/pending
+   * - S4
+     - A common-mode step within the input port range passes through Cin to
+       XP and XN and turns the input pair off at ss_cold for the 9 to 22 ms
+       that the pseudo-resistors need.
+     - costs margin
+     - Not fixed in this cut. The input port needs a limit for a moving common
+       mode, derived from the tail headroom, and a 50 Hz common-mode run at
+       ss_cold.
+     - listed in signoff/pending
+   * - S5
+     - The parity rule of the test controller frame reads two ways (with or
+       without the start bit), which disagree for every frame.
+     - blocks the check
+     - The parity bit makes the number of ones in all eight bits even, start
+       bit included. For example 'plus' with k = 0 is 1 01 0000 0.
+     - the controller is not built yet; the rule is listed in signoff/pending

@@ -1,0 +1,118 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from batchopexg import post
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run(bench, folder, capsys):
+    code = post.main(["post", bench, str(folder)])
+    return code, capsys.readouterr().out
+
+
+def test_tran_dc_gain_sign_and_current(tmp_path, capsys):
+    t = np.linspace(0, 600e-6, 30001)
+    ripple = 1e-3 * np.sin(2 * np.pi * 50e3 * t)
+    for sign, expected in ((1, "40"), (-1, "-40")):
+        write_table(tmp_path / "tran_dc.dat", {"time": t, "out": sign * 0.1 + ripple,
+                                               "in": np.full_like(t, 1e-3), "idd": np.full_like(t, 42e-6)})
+        code, out = run("tran_dc", tmp_path, capsys)
+        assert code == 0
+        assert f"gain_db = {expected}\n" in out
+        assert "idd_ua = 42\n" in out
+
+
+def test_tran_gain_of_half_gain(tmp_path, capsys):
+    t = np.linspace(0, 2.3e-3, 46001)
+    signal = 1e-3 * np.sin(2 * np.pi * 1e3 * t)
+    write_table(tmp_path / "tran_gain.dat", {"time": t, "out": 50 * signal, "in": signal})
+    code, out = run("tran_gain", tmp_path, capsys)
+    assert code == 0
+    figure = float(out.split("=")[1])
+    assert figure == pytest.approx(20 * math.log10(50), abs=1e-3)
+
+
+def test_tran_offset(tmp_path, capsys):
+    t = np.linspace(0, 400e-6, 20001)
+    write_table(tmp_path / "tran_offset.dat", {"time": t, "out": np.full_like(t, -2e-3)})
+    code, out = run("tran_offset", tmp_path, capsys)
+    assert code == 0
+    assert out == "offset_uv = -20\n"
+
+
+def test_cmrr_and_psrr(tmp_path, capsys):
+    t = np.linspace(0, 1.3e-3, 26001)
+    differential = 0.5e-3 * np.sin(2 * np.pi * 2e3 * t)
+    disturbance = 0.05 * np.sin(2 * np.pi * 1e3 * t)
+    for leak, expected in ((1e-3, 100.0), (2e-3, 100 - 20 * math.log10(2))):
+        output = 100 * differential + leak * disturbance
+        write_table(tmp_path / "cmrr.dat", {"time": t, "out": output, "in": differential,
+                                            "common": 0.6 + disturbance})
+        write_table(tmp_path / "psrr.dat", {"time": t, "out": output, "in": differential,
+                                            "supply": 1.2 + disturbance})
+        for bench in ("cmrr", "psrr"):
+            code, out = run(bench, tmp_path, capsys)
+            assert code == 0
+            assert float(out.split("=")[1]) == pytest.approx(expected, abs=0.01)
+
+
+def test_stb_ota_takes_worst_dc_in_both_orders(tmp_path, capsys):
+    frequency = np.logspace(2, 9, 141)
+    loop = 1e5 / (1 + 1j * frequency / 20) / (1 + 1j * frequency / 100e6)
+    write_table(tmp_path / "stb_ota.dat", {"frequency": frequency, "re": loop.real, "im": loop.imag})
+    for first, second in (("0.012", "-0.031"), ("-0.031", "0.012")):
+        (tmp_path / "stb_ota_op.txt").write_text(f"input_cm {first}\noutput_diff {second}\n")
+        code, out = run("stb_ota", tmp_path, capsys)
+        assert code == 0
+        assert "input_dc_mv = 31\n" in out
+        assert 88 < float(out.split("\n")[0].split("=")[1]) < 90
+
+
+def test_startup_settles_against_expected_level(tmp_path, capsys):
+    t = np.linspace(0, 600e-6, 60001)
+    tau = 20e-6
+    late = np.where(t < 50e-6, 0, 0.25 * (1 - np.exp(-(t - 50e-6) / tau)))
+    tied = np.where(t < 10e-6, 0, 0.25 * (1 - np.exp(-(t - 10e-6) / (2 * tau))))
+    write_table(tmp_path / "startup.dat", {"time": t, "late": late, "tied": tied})
+    code, out = run("startup", tmp_path, capsys)
+    assert code == 0
+    figures = [float(line.split("=")[1]) for line in out.splitlines()]
+    assert figures == pytest.approx([20 * math.log(50), 40 * math.log(50)], rel=0.01)
+
+
+def test_startup_refuses_a_low_steady_output(tmp_path, capsys):
+    t = np.linspace(0, 600e-6, 6001)
+    low = np.full_like(t, 0.12)
+    write_table(tmp_path / "startup.dat", {"time": t, "late": low, "tied": low})
+    code, out = run("startup", tmp_path, capsys)
+    assert code == 1
+    assert out == ""
+
+
+def test_missing_and_garbled_inputs_fail(tmp_path, capsys):
+    assert run("noise", tmp_path, capsys)[0] == 1
+    (tmp_path / "tran_dc.dat").write_text((CASES / "garbled_tran_dc.dat").read_text())
+    assert run("tran_dc", tmp_path, capsys)[0] == 1
+    (tmp_path / "stb_ota_op.txt").write_text((CASES / "garbled_stb_ota_op.txt").read_text())
+    assert run("stb_ota", tmp_path, capsys)[0] == 1
+    assert post.main(["post", "unknown", str(tmp_path)]) == 2
+
+
+def test_run_that_stopped_early_fails(tmp_path, capsys):
+    t = np.linspace(0, 345e-6, 20001)
+    write_table(tmp_path / "tran_dc.dat", {"time": t, "out": np.full_like(t, 0.1),
+                                           "in": np.full_like(t, 1e-3), "idd": np.full_like(t, 40e-6)})
+    code, out = run("tran_dc", tmp_path, capsys)
+    assert code == 1
+    assert out == ""

@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""Device tables of ota and cmfb; writes xschem/ota.sch and xschem/cmfb.sch."""
+
+from pathlib import Path
+
+from schematic import cap, mos, render, res, wire_cap
+
+GENERATOR = "xschem/generate/ota_cmfb.py"
+XSCHEM = Path(__file__).resolve().parent.parent
+
+OTA_PORTS = [("XP", "in"), ("XN", "in"), ("YP", "out"), ("YN", "out"), ("CMC", "in"), ("IBIAS", "io"),
+         ("BN", "out"), ("PRB", "out"), ("BIASOK", "out"), ("VCM", "in"), ("VDD", "io"), ("VSS", "io")]
+OTA_DEVICES = [
+    # input pair, its cascodes and tail
+    mos("MN1", "nmos", "DA", "XP", "TAIL", "VSS", "12u", "0.4u", 6, note="input, 4.8 um2 gate, gm/ID 19 at ss_hot"),
+    mos("MN2", "nmos", "DB", "XN", "TAIL", "VSS", "12u", "0.4u", 6, note="input, 4.8 um2 gate, gm/ID 19 at ss_hot"),
+    mos("MN1C", "nmos", "FA", "VCG", "DA", "VSS", "8u", "0.5u", 4, note="input cascode, lifts the folding-node resistance"),
+    mos("MN2C", "nmos", "FB", "VCG", "DB", "VSS", "8u", "0.5u", 4, note="input cascode"),
+    mos("MNT", "nmos", "TAIL", "BN", "VSS", "VSS", "80u", "2u", 20, note="tail 20 uA, 20 units of MNB"),
+    mos("MPCG", "pmos", "VCG", "IBIAS", "VDD", "VDD", "3u", "2u", 1, note="0.5 uA into the VCG diode"),
+    mos("MNCG", "nmos", "VCG", "VCG", "TAIL", "VSS", "0.3u", "10u", 1, note="VCG rides on TAIL, so the pair keeps its VDS at every input level"),
+    # folding sources
+    mos("MP1", "pmos", "FA", "IBIAS", "VDD", "VDD", "108u", "3u", 12, note="fixed 12 uA, 12 units of MPB"),
+    mos("MP2", "pmos", "FB", "IBIAS", "VDD", "VDD", "108u", "3u", 12, note="fixed 12 uA, 12 units of MPB"),
+    mos("MPC1", "pmos", "FA", "CMC", "VDD", "VDD", "6u", "0.5u", 2, note="common-mode part, 1.4 to 3.4 uA over corners"),
+    mos("MPC2", "pmos", "FB", "CMC", "VDD", "VDD", "6u", "0.5u", 2, note="common-mode part, 1.4 to 3.4 uA over corners"),
+    # output branch
+    mos("MP3", "pmos", "YN", "VBPC", "FA", "VDD", "12u", "1.5u", 2, note="PMOS cascode 4 uA, L for gain, W x L for the folding pole"),
+    mos("MP4", "pmos", "YP", "VBPC", "FB", "VDD", "12u", "1.5u", 2, note="PMOS cascode 4 uA, L for gain, W x L for the folding pole"),
+    mos("MN3", "nmos", "YN", "GN", "SN", "VSS", "4u", "1u", 2, note="NMOS cascode 4 uA, gate driven by MNG1"),
+    mos("MN4", "nmos", "YP", "GP", "SP", "VSS", "4u", "1u", 2, note="NMOS cascode 4 uA, gate driven by MNG1"),
+    mos("MN5", "nmos", "SN", "BN", "VSS", "VSS", "16u", "2u", 4, note="sink 4 uA, 4 units of MNB"),
+    mos("MN6", "nmos", "SP", "BN", "VSS", "VSS", "16u", "2u", 4, note="sink 4 uA, 4 units of MNB"),
+    mos("MNG1", "nmos", "GN", "SN", "VSS", "VSS", "1u", "1.5u", 1, note="booster, holds SN at its own VGS (0.16 to 0.32 V)"),
+    mos("MNG2", "nmos", "GP", "SP", "VSS", "VSS", "1u", "1.5u", 1, note="cascode booster"),
+    mos("MPG1", "pmos", "GN", "IBIAS", "VDD", "VDD", "1.5u", "2u", 1, note="booster load 0.27 uA"),
+    mos("MPG2", "pmos", "GP", "IBIAS", "VDD", "VDD", "1.5u", "2u", 1, note="booster load 0.27 uA"),
+    # IBIAS input, low-voltage cascoded diode
+    mos("MPB", "pmos", "PB", "IBIAS", "VDD", "VDD", "9u", "3u", 1, note="PMOS unit, 1 uA"),
+    mos("MPBC", "pmos", "IBIAS", "VBPC", "PB", "VDD", "9u", "3u", 1, note="holds MPB drain at the folding-node level"),
+    # NMOS reference BN
+    mos("MPM1", "pmos", "BN", "IBIAS", "VDD", "VDD", "9u", "3u", 1, note="1 uA to the NMOS reference, no cascode so that VBPC starts"),
+    mos("MNB", "nmos", "BN", "BN", "VSS", "VSS", "4u", "2u", 1, note="NMOS unit, 1 uA, VDS near the sinks in weak inversion"),
+    # PMOS cascode gate bias
+    mos("MPPC", "pmos", "VBPC", "VBPC", "VDD", "VDD", "0.6u", "2u", 1, note="VBPC = VDD - VSG(MP3) - 0.14 to 0.18 V"),
+    mos("MNPC", "nmos", "VBPC", "BN", "VSS", "VSS", "4u", "2u", 1, note="1 uA for VBPC"),
+    # bias detector
+    mos("MPOK", "pmos", "OK0", "IBIAS", "VDD", "VDD", "9u", "3u", 1, note="1 uA share of IBIAS"),
+    mos("MPOKC", "pmos", "OK1", "VBPC", "OK0", "VDD", "9u", "3u", 1, note="passes the share only once VBPC is set"),
+    mos("MPOKD", "pmos", "OKS", "OKS", "OK1", "OK1", "1u", "1u", 1, note="drop, so that a low VDD reads as no bias"),
+    res("ROK", "OKS", "VSS", "VSS", "0.5u", "338u", note="1 MOhm reference"),
+    mos("MPI1", "pmos", "OKB", "OKS", "VDD", "VDD", "0.3u", "4u", 1, note="weak pull-up keeps the trip point low"),
+    mos("MNI1", "nmos", "OKB", "OKS", "VSS", "VSS", "0.3u", "0.5u", 1),
+    mos("MPI2", "pmos", "BIASOK", "OKB", "VDD", "VDD", "0.6u", "0.13u", 1, note="output inverter"),
+    mos("MNI2", "nmos", "BIASOK", "OKB", "VSS", "VSS", "0.3u", "0.13u", 1),
+    # pseudo-resistor gate replica
+    mos("MPR", "pmos", "PRB", "PRB", "VCM", "VDD", "0.3u", "2u", 1, m=400, note="400 copies of the pseudo-resistor at about 7 pA each"),
+    mos("MPRI", "pmos", "PRN", "IBIAS", "VDD", "VDD", "1.8u", "3u", 1, note="0.2 uA reference for the replica"),
+    mos("MNRD", "nmos", "PRN", "PRN", "VSS", "VSS", "2.5u", "4u", 5, note="five 0.5u x 4u fingers, same cell as the stack"),
+    mos("MNR1", "nmos", "PRB", "PRN", "R1", "VSS", "0.5u", "4u", 1, note="series stack of 14 cells, 1/70 of the diode current"),
+    mos("MNR2", "nmos", "R1", "PRN", "R2", "VSS", "0.5u", "4u", 1),
+    mos("MNR3", "nmos", "R2", "PRN", "R3", "VSS", "0.5u", "4u", 1),
+    mos("MNR4", "nmos", "R3", "PRN", "R4", "VSS", "0.5u", "4u", 1),
+    mos("MNR5", "nmos", "R4", "PRN", "R5", "VSS", "0.5u", "4u", 1),
+    mos("MNR6", "nmos", "R5", "PRN", "R6", "VSS", "0.5u", "4u", 1),
+    mos("MNR7", "nmos", "R6", "PRN", "R7", "VSS", "0.5u", "4u", 1),
+    mos("MNR8", "nmos", "R7", "PRN", "R8", "VSS", "0.5u", "4u", 1),
+    mos("MNR9", "nmos", "R8", "PRN", "R9", "VSS", "0.5u", "4u", 1),
+    mos("MNR10", "nmos", "R9", "PRN", "R10", "VSS", "0.5u", "4u", 1),
+    mos("MNR11", "nmos", "R10", "PRN", "R11", "VSS", "0.5u", "4u", 1),
+    mos("MNR12", "nmos", "R11", "PRN", "R12", "VSS", "0.5u", "4u", 1),
+    mos("MNR13", "nmos", "R12", "PRN", "R13", "VSS", "0.5u", "4u", 1),
+    mos("MNR14", "nmos", "R13", "PRN", "VSS", "VSS", "0.5u", "4u", 1),
+    # wire loads
+    wire_cap("CWXP", "XP", "VSS", "10f"), wire_cap("CWXN", "XN", "VSS", "10f"),
+    wire_cap("CWFA", "FA", "VSS", "5f"), wire_cap("CWFB", "FB", "VSS", "5f"),
+    wire_cap("CWYP", "YP", "VSS", "10f"), wire_cap("CWYN", "YN", "VSS", "10f"),
+]
+
+CMFB_PORTS = [("YP", "in"), ("YN", "in"), ("CMC", "out"), ("BN", "in"), ("VCM", "out"), ("VDD", "io"), ("VSS", "io")]
+CMFB_DEVICES = []
+# divider: 9 units above VCM, 11 below
+for i in range(20):
+    top = "VDD" if i == 0 else "D%d" % i
+    bottom = "VSS" if i == 19 else ("VCM" if i == 8 else "D%d" % (i + 1))
+    if i == 9:
+        top = "VCM"
+    CMFB_DEVICES.append(res("RD%d" % (i + 1), top, bottom, "VSS", "0.5u", "61u", note="divider unit 180 kOhm" if i in (0, 9) else ""))
+CMFB_DEVICES += [
+    # sense pairs, split tails, source degeneration
+    mos("MA1", "nmos", "CX", "YP", "SA1", "VSS", "3u", "1.5u", 1, note="YP sense"),
+    mos("MA2", "nmos", "CMC", "VCM", "SA2", "VSS", "3u", "1.5u", 1, note="reference side"),
+    res("RA", "SA1", "SA2", "VSS", "0.5u", "135u", note="400 kOhm, linear over +-0.3 V"),
+    mos("MTA1", "nmos", "SA1", "BN", "VSS", "VSS", "6u", "4u", 2, note="1.1 uA from BN, large because its mismatch times RA is offset"),
+    mos("MTA2", "nmos", "SA2", "BN", "VSS", "VSS", "6u", "4u", 2, note="1.1 uA from BN"),
+    mos("MB1", "nmos", "CX", "YN", "SB1", "VSS", "3u", "1.5u", 1, note="YN sense"),
+    mos("MB2", "nmos", "CMC", "VCM", "SB2", "VSS", "3u", "1.5u", 1, note="reference side"),
+    res("RB", "SB1", "SB2", "VSS", "0.5u", "135u", note="400 kOhm"),
+    mos("MTB1", "nmos", "SB1", "BN", "VSS", "VSS", "6u", "4u", 2, note="1.1 uA from BN"),
+    mos("MTB2", "nmos", "SB2", "BN", "VSS", "VSS", "6u", "4u", 2, note="1.1 uA from BN"),
+    # mirror load, high-impedance CMC
+    mos("MPX", "pmos", "CX", "CX", "VDD", "VDD", "4u", "1u", 1, note="sense-side diode, 2.1 uA"),
+    mos("MPD", "pmos", "CMC", "CX", "VDD", "VDD", "4u", "1u", 1, note="mirror into CMC"),
+    # loop zero
+    res("RZ", "CMC", "CZ", "VSS", "0.5u", "10u", note="30 kOhm, sets the crossing near 10 MHz"),
+    cap("CC", "CZ", "VDD", "44.7u", "44.7u", note="3 pF, zero near 1.8 MHz, integrates out the DC error"),
+    wire_cap("CWCMC", "CMC", "VSS", "10f"),
+]
+
+
+def main():
+    (XSCHEM / "ota.sch").write_text(render(OTA_PORTS, OTA_DEVICES, "ota: folded cascode with bias, BIASOK and PRB replica", GENERATOR))
+    (XSCHEM / "cmfb.sch").write_text(render(CMFB_PORTS, CMFB_DEVICES, "cmfb: VCM divider and common-mode sense", GENERATOR))
+
+
+if __name__ == "__main__":
+    main()
