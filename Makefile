@@ -25,6 +25,11 @@ build/xschem/%.spice: xschem/%.sch
 clean:
 	rm -rf build spec
 
+# the channel at tt: gain and supply current with 1 mV in, offset with the inputs shorted
+sim: netlist
+	signoff sim signoff/batchopexg.toml tran_dc --corner tt
+	signoff sim signoff/batchopexg.toml tran_offset --corner tt --samples 0
+
 # checks
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

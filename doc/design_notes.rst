@@ -80,6 +80,29 @@ Reset switch too weak at ss_cold
    constant. It is 2 um wide now, traded against its gate leakage (0.85 pA at
    ff_cold).
 
+Pseudo-resistor collapse at full swing
+   With its gate fixed at PRB, the pseudo-resistor's current grew
+   exponentially when its Y-side terminal rose by 125 mV, so R_eq fell to
+   0.12 to 0.67 GOhm and the gain at a 2.5 mV input dropped by 1 to 25% over
+   the corners, while the rectified current pushed XP and XN up by up to
+   0.24 V/ms. Each pseudo-resistor is now two halves of 0.75 um. The X-side
+   half keeps its gate at PRB. The Y-side half's gate G is coupled to Y by one
+   Cu, set to PRB by a switch during reset and held there by a leaker, so its
+   VSG stays put while Y swings. R_eq at +-125 mV is now 2.9 to 4.9 GOhm and
+   the loss below 0.06%.
+
+Leaker that pulled G off PRB
+   A minimum PMOS gated by PRB, with its well at VDD, left G 25 to 257 mV above
+   PRB, because the gate leakage of the Y-side half and the leaker's own
+   junction outweighed it. The leaker is now a pair of minimum PMOS, one gated
+   by PRB and one by G, in a well tied to PRB, which conducts alike both ways.
+   At ss_cold it is still too weak, and G rests 61 mV above PRB in an operating
+   point with RST low, which raises R there to 15 to 23 GOhm.
+
+Halves of 1 um read 6.1 GOhm at ss_hot
+   With PRB from the ota's replica, two 1 um halves in series gave 6.1 GOhm in
+   one direction at ss_hot. Halves of 0.75 um give 2.2 to 4.9 GOhm.
+
 Sub-pA currents in characterisation
    With the default gmin and abstol the pseudo-resistor currents flipped sign.
    The characterisation decks use abstol and gmin of 1e-15.

@@ -103,7 +103,7 @@ Second review
        BIASOK are both high, counted by a small counter held in reset until
        then, so VDD, the bias and the OTA inputs settle first. The startup
        bench judges the output against the level that the gain limits allow
-       (236.6 to 264.9 mV for 2.5 mV in), not against its own last value.
+       (236.0 to 264.8 mV for 2.5 mV in), not against its own last value.
      - startup, both cases
    * - S2
      - During reset both phases of chopper_out are on too, which joins YP and

@@ -57,25 +57,18 @@ OTA_DEVICES = [
     mos("MPR", "pmos", "PRB", "PRB", "VCM", "VDD", "0.3u", "2u", 1, m=400, note="400 copies of the pseudo-resistor at about 7 pA each"),
     mos("MPRI", "pmos", "PRN", "IBIAS", "VDD", "VDD", "1.8u", "3u", 1, note="0.2 uA reference for the replica"),
     mos("MNRD", "nmos", "PRN", "PRN", "VSS", "VSS", "2.5u", "4u", 5, note="five 0.5u x 4u fingers, same cell as the stack"),
-    mos("MNR1", "nmos", "PRB", "PRN", "R1", "VSS", "0.5u", "4u", 1, note="series stack of 14 cells, 1/70 of the diode current"),
-    mos("MNR2", "nmos", "R1", "PRN", "R2", "VSS", "0.5u", "4u", 1),
-    mos("MNR3", "nmos", "R2", "PRN", "R3", "VSS", "0.5u", "4u", 1),
-    mos("MNR4", "nmos", "R3", "PRN", "R4", "VSS", "0.5u", "4u", 1),
-    mos("MNR5", "nmos", "R4", "PRN", "R5", "VSS", "0.5u", "4u", 1),
-    mos("MNR6", "nmos", "R5", "PRN", "R6", "VSS", "0.5u", "4u", 1),
-    mos("MNR7", "nmos", "R6", "PRN", "R7", "VSS", "0.5u", "4u", 1),
-    mos("MNR8", "nmos", "R7", "PRN", "R8", "VSS", "0.5u", "4u", 1),
-    mos("MNR9", "nmos", "R8", "PRN", "R9", "VSS", "0.5u", "4u", 1),
-    mos("MNR10", "nmos", "R9", "PRN", "R10", "VSS", "0.5u", "4u", 1),
-    mos("MNR11", "nmos", "R10", "PRN", "R11", "VSS", "0.5u", "4u", 1),
-    mos("MNR12", "nmos", "R11", "PRN", "R12", "VSS", "0.5u", "4u", 1),
-    mos("MNR13", "nmos", "R12", "PRN", "R13", "VSS", "0.5u", "4u", 1),
-    mos("MNR14", "nmos", "R13", "PRN", "VSS", "VSS", "0.5u", "4u", 1),
     # wire loads
     wire_cap("CWXP", "XP", "VSS", "10f"), wire_cap("CWXN", "XN", "VSS", "10f"),
     wire_cap("CWFA", "FA", "VSS", "5f"), wire_cap("CWFB", "FB", "VSS", "5f"),
     wire_cap("CWYP", "YP", "VSS", "10f"), wire_cap("CWYN", "YN", "VSS", "10f"),
 ]
+
+# replica sink: a series stack of 14 cells, 1/70 of the MNRD current
+for index in range(1, 15):
+    upper = "PRB" if index == 1 else "R%d" % (index - 1)
+    lower = "VSS" if index == 14 else "R%d" % index
+    note = "series stack of 14 cells, 1/70 of the diode current" if index == 1 else ""
+    OTA_DEVICES.append(mos("MNR%d" % index, "nmos", upper, "PRN", lower, "VSS", "0.5u", "4u", 1, note=note))
 
 CMFB_PORTS = [("YP", "in"), ("YN", "in"), ("CMC", "out"), ("BN", "in"), ("VCM", "out"), ("VDD", "io"), ("VSS", "io")]
 CMFB_DEVICES = []
@@ -86,18 +79,19 @@ for i in range(20):
     if i == 9:
         top = "VCM"
     CMFB_DEVICES.append(res("RD%d" % (i + 1), top, bottom, "VSS", "0.5u", "61u", note="divider unit 180 kOhm" if i in (0, 9) else ""))
+# sense pairs, split tails, source degeneration
+for side, output in (("A", "YP"), ("B", "YN")):
+    degenerated = "400 kOhm, linear over +-0.3 V" if side == "A" else "400 kOhm"
+    tail = ("1.1 uA from BN, large because its mismatch times RA is offset" if side == "A"
+            else "1.1 uA from BN")
+    CMFB_DEVICES += [
+        mos("M%s1" % side, "nmos", "CX", output, "S%s1" % side, "VSS", "3u", "1.5u", 1, note=output + " sense"),
+        mos("M%s2" % side, "nmos", "CMC", "VCM", "S%s2" % side, "VSS", "3u", "1.5u", 1, note="reference side"),
+        res("R" + side, "S%s1" % side, "S%s2" % side, "VSS", "0.5u", "135u", note=degenerated),
+        mos("MT%s1" % side, "nmos", "S%s1" % side, "BN", "VSS", "VSS", "6u", "4u", 2, note=tail),
+        mos("MT%s2" % side, "nmos", "S%s2" % side, "BN", "VSS", "VSS", "6u", "4u", 2, note="1.1 uA from BN"),
+    ]
 CMFB_DEVICES += [
-    # sense pairs, split tails, source degeneration
-    mos("MA1", "nmos", "CX", "YP", "SA1", "VSS", "3u", "1.5u", 1, note="YP sense"),
-    mos("MA2", "nmos", "CMC", "VCM", "SA2", "VSS", "3u", "1.5u", 1, note="reference side"),
-    res("RA", "SA1", "SA2", "VSS", "0.5u", "135u", note="400 kOhm, linear over +-0.3 V"),
-    mos("MTA1", "nmos", "SA1", "BN", "VSS", "VSS", "6u", "4u", 2, note="1.1 uA from BN, large because its mismatch times RA is offset"),
-    mos("MTA2", "nmos", "SA2", "BN", "VSS", "VSS", "6u", "4u", 2, note="1.1 uA from BN"),
-    mos("MB1", "nmos", "CX", "YN", "SB1", "VSS", "3u", "1.5u", 1, note="YN sense"),
-    mos("MB2", "nmos", "CMC", "VCM", "SB2", "VSS", "3u", "1.5u", 1, note="reference side"),
-    res("RB", "SB1", "SB2", "VSS", "0.5u", "135u", note="400 kOhm"),
-    mos("MTB1", "nmos", "SB1", "BN", "VSS", "VSS", "6u", "4u", 2, note="1.1 uA from BN"),
-    mos("MTB2", "nmos", "SB2", "BN", "VSS", "VSS", "6u", "4u", 2, note="1.1 uA from BN"),
     # mirror load, high-impedance CMC
     mos("MPX", "pmos", "CX", "CX", "VDD", "VDD", "4u", "1u", 1, note="sense-side diode, 2.1 uA"),
     mos("MPD", "pmos", "CMC", "CX", "VDD", "VDD", "4u", "1u", 1, note="mirror into CMC"),

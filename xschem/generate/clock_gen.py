@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+"""Device table of clock_gen; writes xschem/clock_gen.sch."""
+
+from pathlib import Path
+
+from schematic import mos, render, wire_cap
+
+GENERATOR = "xschem/generate/clock_gen.py"
+XSCHEM = Path(__file__).resolve().parent.parent
+
+PORTS = [("CLK", "in"), ("EN", "in"), ("BIASOK", "in"), ("PH1", "out"), ("PH1B", "out"), ("PH2", "out"),
+         ("PH2B", "out"), ("PO1", "out"), ("PO1B", "out"), ("PO2", "out"), ("PO2B", "out"), ("RST", "out"),
+         ("VDD", "io"), ("VSS", "io")]
+
+# delay of both gaps
+STARVE_WN, STARVE_LN, STARVE_WP, STARVE_LP = "0.3u", "8u", "1u", "6u"
+DELAY_C = "2u"
+KEEP_W, KEEP_L = "0.15u", "0.5u"
+
+
+def inverter(name, a, y, wn, wp, l="0.13u", note=""):
+    return [mos(name + "P", "pmos", y, a, "VDD", "VDD", wp, l, note=note),
+            mos(name + "N", "nmos", y, a, "VSS", "VSS", wn, l)]
+
+
+def nand2(name, a, b, y, wn, wp, note=""):
+    stack = name.lower() + "_stack"
+    return [mos(name + "PA", "pmos", y, a, "VDD", "VDD", wp, "0.13u", note=note),
+            mos(name + "PB", "pmos", y, b, "VDD", "VDD", wp, "0.13u"),
+            mos(name + "NA", "nmos", y, a, stack, "VSS", wn, "0.13u"),
+            mos(name + "NB", "nmos", stack, b, "VSS", "VSS", wn, "0.13u")]
+
+
+def nor2(name, a, b, y, wn, wp, note=""):
+    stack = name.lower() + "_stack"
+    return [mos(name + "PA", "pmos", y, a, stack, "VDD", wp, "0.13u", note=note),
+            mos(name + "PB", "pmos", stack, b, "VDD", "VDD", wp, "0.13u"),
+            mos(name + "NA", "nmos", y, a, "VSS", "VSS", wn, "0.13u"),
+            mos(name + "NB", "nmos", y, b, "VSS", "VSS", wn, "0.13u")]
+
+
+def transmission_gate(name, a, y, on, off, note=""):
+    return [mos(name + "N", "nmos", y, on, a, "VSS", "0.3u", "0.13u", note=note),
+            mos(name + "P", "pmos", y, off, a, "VDD", "0.3u", "0.13u")]
+
+
+def flip_flop(name, d, q, q_bar):
+    """Master-slave flip-flop cleared while run_en is low."""
+    master, master_out, master_back = name.lower() + "_master", name.lower() + "_master_out", name.lower() + "_master_back"
+    slave = name.lower() + "_slave"
+    # The slave shares its charge with master_out when it opens. A strong master_out driver and weak,
+    # long keepers make the write decisive, so the bit cannot be written back into the master.
+    return (transmission_gate(name + "TI", d, master, "phase2", "phase2_bar", note="master input, open in phase2")
+            + nand2(name + "M", "run_en", master, master_out, "0.6u", "0.6u", note="clear stores 0, drives the slave")
+            + inverter(name + "MI", master_out, master_back, KEEP_W, KEEP_W, KEEP_L, note="weak keeper")
+            + transmission_gate(name + "TM", master_back, master, "phase2_bar", "phase2", note="master keeper")
+            + transmission_gate(name + "TS", master_out, slave, "phase1", "phase1_bar", note="slave input, open in phase1")
+            + nor2(name + "S", "clear", slave, q, "0.3u", "0.6u", note="clear stores 0")
+            + inverter(name + "SI", q, q_bar, KEEP_W, KEEP_W, KEEP_L, note="weak keeper")
+            + transmission_gate(name + "TK", q_bar, slave, "phase1_bar", "phase1", note="slave keeper"))
+
+
+DEVICES = []
+
+# clock buffer and delayed clock
+DEVICES += inverter("MCK", "CLK", "clk_bar", "0.6u", "1.2u", note="only load on CLK, which comes through 1k")
+DEVICES += [
+    mos("MDAP", "pmos", "clk_mid", "clk_bar", "delay_up", "VDD", "0.3u", "0.13u",
+        note="short switches, so the clock edge hardly kicks clk_mid"),
+    mos("MDAN", "nmos", "clk_mid", "clk_bar", "delay_down", "VSS", "0.3u", "0.13u"),
+    mos("MDSP", "pmos", "delay_up", "VSS", "VDD", "VDD", STARVE_WP, STARVE_LP, note="starves the rise of clk_mid"),
+    mos("MDSN", "nmos", "delay_down", "VDD", "VSS", "VSS", STARVE_WN, STARVE_LN, note="starves the fall, matched to the rise"),
+    mos("MDCN", "nmos", "VSS", "clk_mid", "VSS", "VSS", DELAY_C, DELAY_C, note="gate capacitor, inverted above VT"),
+    mos("MDCP", "pmos", "VDD", "clk_mid", "VDD", "VDD", DELAY_C, DELAY_C, note="gate capacitor, inverted below VDD - VT"),
+]
+DEVICES += inverter("MDB", "clk_mid", "clk_late", "0.3u", "0.6u", note="squares up the slow ramp")
+
+# non-overlapping phases, each one starts a delay after its clock edge
+DEVICES += nor2("MP1", "clk_bar", "clk_late", "phase1", "0.3u", "0.6u", note="phase1 while CLK and clk_late are high")
+DEVICES += inverter("MP1I", "phase1", "phase1_bar", "0.4u", "0.8u", note="fans out to 4 gates and the counter clocks")
+DEVICES += nand2("MP2", "clk_bar", "clk_late", "phase2_bar", "0.4u", "0.4u", note="phase2 while CLK and clk_late are low")
+DEVICES += inverter("MP2I", "phase2_bar", "phase2", "0.4u", "0.8u", note="fans out to 4 gates and the counter clocks")
+
+# output gates, reset overrides
+for k in (1, 2):
+    DEVICES += nand2(f"MH{k}", f"phase{k}_bar", "run", f"PH{k}", "1u", "1.2u",
+                     note="0.15p load, edge near 0.7 ns, stays high while RST")
+    DEVICES += nor2(f"MHB{k}", f"phase{k}", "RST", f"PH{k}B", "0.6u", "2.6u",
+                    note="0.15p load, edge near 0.7 ns, stays low while RST")
+    DEVICES += nor2(f"MO{k}", f"phase{k}_bar", "RST", f"PO{k}", "0.15u", "0.6u", note="40f load, low while RST")
+    DEVICES += inverter(f"MOB{k}", f"PO{k}", f"PO{k}B", "0.15u", "0.3u", note="40f load")
+
+# enable
+DEVICES += nand2("MEN", "EN", "BIASOK", "clear", "0.3u", "0.3u", note="clears the counter while EN or BIASOK is low")
+DEVICES += inverter("MENI", "clear", "run_en", "0.3u", "0.6u")
+
+# two-bit saturating counter on the non-overlapping phases, masters open in phase2, slaves in phase1
+DEVICES += nand2("MN0", "count0", "count1_bar", "next0", "0.3u", "0.3u", note="toggles until bit 1 is set")
+DEVICES += nand2("MN1", "count0_bar", "count1_bar", "next1", "0.3u", "0.3u", note="sets on count0, then holds")
+for k in (0, 1):
+    DEVICES += flip_flop(f"MF{k}", f"next{k}", f"count{k}", f"count{k}_bar")
+
+# reset out, falls when count0 rises for the third time
+DEVICES += nand2("MRS", "count0", "count1", "RST", "0.6u", "0.6u", note="drives cap_network and 4 gates")
+DEVICES += inverter("MRI", "RST", "run", "0.4u", "0.8u", note="fans out to 2 gates")
+
+# wire loads
+DEVICES += [wire_cap(f"CWC{i + 1}", net, "VSS", "5f", note="clock and counter wiring")
+            for i, net in enumerate(["clk_bar", "clk_late", "phase1", "phase1_bar", "phase2", "phase2_bar"])]
+DEVICES += [wire_cap(f"CW{i + 1}", net, "VSS", "30f", note="wiring to chopper_in")
+            for i, net in enumerate(["PH1", "PH1B", "PH2", "PH2B"])]
+DEVICES += [wire_cap(f"CW{i + 5}", net, "VSS", "10f", note="wiring to chopper_out")
+            for i, net in enumerate(["PO1", "PO1B", "PO2", "PO2B"])]
+
+
+def schematic():
+    return render(PORTS, DEVICES, "clock_gen: non-overlapping chopper phases and reset counter", GENERATOR)
+
+
+def main():
+    (XSCHEM / "clock_gen.sch").write_text(schematic())
+
+
+if __name__ == "__main__":
+    main()

@@ -1,9 +1,38 @@
 # batchopexg
 
-batchopexg is one channel of a chopper-stabilized, capacitively coupled biopotential amplifier for ECG and EMG on IHP SG13G2. The electrodes drive an input chopper at 50 kHz, cap_cmim input and feedback capacitors set a gain of 100 around a fully differential folded-cascode OTA, and an output chopper with an rppd/cap_cmim low-pass brings the signal back to baseband. The OTA's offset and 1/f noise are moved to the odd harmonics of the chopping frequency and filtered. It runs from the chip's 1.2 V digital supply (1.08 to 1.32 V) over -20 to 85 C.
+batchopexg is one channel of a chopper-stabilized, capacitively coupled biopotential amplifier for ECG and EMG on IHP SG13G2. The electrodes drive an input chopper at 50 kHz, cap_cmim input and feedback capacitors set a gain of 100 around a fully differential folded-cascode OTA, and an output chopper with an rppd/cap_cmim low-pass brings the signal back to baseband. The OTA's offset and 1/f noise are moved to the odd harmonics of the chopping frequency, where the low-pass removes them. The channel runs from the chip's 1.2 V digital supply (1.08 to 1.32 V) over -20 to 85 C, with a 50 kHz clock and a 1 uA bias current from outside.
 
-Results and the build are described below once the first whole-channel run is recorded.
+```
+INP --10k--+                                     +--|Cfb|--+
+           | chopper_in   AP   Cin        XP     |  pseudo-R |  YN       chopper_out       lowpass
+           +--[TG x4]-----+--||------+-----+--[ota + cmfb]--+--------[TG x4]-----ZP--R--+-- OUTP
+INN --10k--+   PH1/PH2    AN   Cin   |  XN     |             |  YP       PO1/PO2     ZN--R--+-- OUTN
+                               Ctest (VTEST/VSS, INJP/INJN)                        (Cf across OUTP-OUTN)
+CLK --> clock_gen --> PH1 PH1B PH2 PH2B, PO1 PO1B PO2 PO2B, RST
+IBIAS (1 uA) --> ota bias --> BN, PRB, BIASOK ;  cmfb --> VCM, CMC ;  EN static pin
+```
 
-## Tools
+## Results
 
-The project needs xschem, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off.
+RESULTS_TABLE
+
+## Using it
+
+| Command | What it does |
+|---|---|
+| `make sim` | the channel at tt with a 1 mV input: prints gain, offset and supply current |
+| `make check` | what CI runs: netlists, pytest, then `signoff run` on every configuration in signoff/ |
+
+The project needs xschem, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest (requirements.txt), and `signoff`, the sign-off tool. `.ci/run` installs the Python packages and checks that the rest is present. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, signoff/pending, which also lists every part of the specification that is not built yet.
+
+## Layout of the tree
+
+| Path | Contents |
+|---|---|
+| xschem/ | the seven leaf cells as xschem schematics; xschem/generate/ holds the scripts that type out the generated ones |
+| spice/batchopexg.spice | the channel, hand-written SPICE joining the leaf cells |
+| benches/ | plain ngspice decks, one for each bench of the specification |
+| batchopexg/ | the figures computed from the benches' waveforms (Fourier gain, settling, chopped noise floor, phase margin) |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest for the measurement code, its cases, and the planted faults |
+| doc/ | the design review table and the design notes |
