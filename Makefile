@@ -8,7 +8,7 @@ CELLS := clock_gen chopper_in cap_network ota cmfb chopper_out lowpass
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist sim check test clean
+.PHONY: all netlist lvs-netlist sim check test clean
 
 all: netlist
 
@@ -37,8 +37,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test:
 	python3 -m pytest -q tests
 
-check: netlist test
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit $$?; \
-	done
+# each step prints its wall time; the first failing step stops the check
+check:
+	@step() { start=$$(date +%s); "$$@"; code=$$?; \
+	  echo "== $$* took $$(( $$(date +%s) - start )) s"; return $$code; }; \
+	step $(MAKE) --no-print-directory netlist && \
+	step $(MAKE) --no-print-directory test && \
+	for config in $(CONFIGS); do step signoff run $$config || exit $$?; done
+
+# netlists for LVS, without the estimated wire loads
+lvs-netlist: $(CELLS:%=build/xschem/lvs/%.spice)
+
+build/xschem/lvs/%.spice: xschem/%.sch
+	@mkdir -p build/xschem/lvs $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set lvs_ignore 1; set lvs_netlist 1; set undo_type memory' \
+	  -o build/xschem/lvs -N $*.spice $< > build/xschem/lvs/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no LVS netlist for $*"; rm -f $@; exit 1; }

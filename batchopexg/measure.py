@@ -137,9 +137,11 @@ def phase_margin(frequency, loop_gain):
         raise MeasureError("|T| never falls through 1")
     index = crossings[0]
 
-    # where the loop gain peaks, a negative loop is within 90 degrees of 0
+    # where the loop gain peaks, a negative loop lies between 0 and -90 degrees
+    # (a resistive feedback path into a capacitive input gives -90); a
+    # positive one lies near 180 or +90
     peak = np.argmax(magnitude[:index + 1])
-    if abs(np.degrees(np.angle(loop_gain[peak]))) >= 90:
+    if abs(np.degrees(np.angle(loop_gain[peak])) + 45) >= 90:
         raise MeasureError(f"phase {np.degrees(np.angle(loop_gain[peak])):.0f} deg at the peak "
                            "of |T|: the loop is not negative")
     phase = phase - 360 * round(phase[peak] / 360)

@@ -16,8 +16,8 @@ CHOP_FREQUENCY = 1 / CHOP_PERIOD
 NOMINAL_GAIN = 100.0
 
 # run lengths of the decks; a run that stopped early gives no figure
-STOP = {"tran_dc": 600e-6, "tran_gain": 2.3e-3, "tran_offset": 400e-6,
-        "cmrr": 1.3e-3, "psrr": 1.3e-3, "startup": 600e-6}
+STOP = {"tran_dc": 600e-6, "tran_dc_fullscale": 600e-6, "tran_gain": 2.3e-3, "tran_offset": 400e-6,
+        "cmrr": 1.3e-3, "psrr": 1.3e-3, "startup": 600e-6, "startup_offset": 600e-6}
 
 # startup is judged against the gain the channel must have, not its own end value
 STARTUP_INPUT = 2.5e-3
@@ -27,13 +27,17 @@ STARTUP_EN_RISE = 50e-6
 STARTUP_RAMP_END = 10e-6
 
 
-def tran_dc(folder):
-    data = measure.read_table(os.path.join(folder, "tran_dc.dat"), ["time", "out", "in", "idd"])
-    t, stop = data["time"], STOP["tran_dc"]
+def tran_dc(folder, bench="tran_dc"):
+    data = measure.read_table(os.path.join(folder, f"{bench}.dat"), ["time", "out", "in", "idd"])
+    t, stop = data["time"], STOP[bench]
     output = measure.period_average(t, data["out"], stop, CHOP_PERIOD, 10)
     inputs = measure.period_average(t, data["in"], stop, CHOP_PERIOD, 10)
     supply = measure.period_average(t, data["idd"], stop, CHOP_PERIOD, 10)
     return {"gain_db": measure.signed_db(output / inputs), "idd_ua": supply * 1e6}
+
+
+def tran_dc_fullscale(folder):
+    return {"gain_db": tran_dc(folder, "tran_dc_fullscale")["gain_db"]}
 
 
 def tran_gain(folder):
@@ -114,24 +118,31 @@ def noise(folder):
     return {"white_nv": floor * 1e9}
 
 
+def _settle(t, output, stop, start, case):
+    low, high = (STARTUP_INPUT * 10 ** (gain / 20) for gain in STARTUP_GAIN_DB)
+    final = measure.period_average(t, output, stop, CHOP_PERIOD, 5)
+    if not low <= final <= high:
+        raise measure.MeasureError(
+            f"startup {case}: output ends at {final * 1e3:.2f} mV, "
+            f"outside {low * 1e3:.1f} to {high * 1e3:.1f} mV")
+    return measure.settle_time(t, output, final, STARTUP_TOLERANCE, start, 5 * CHOP_PERIOD) * 1e6
+
+
 def startup(folder):
     data = measure.read_table(os.path.join(folder, "startup.dat"), ["time", "late", "tied"])
     t, stop = data["time"], STOP["startup"]
-    low, high = (STARTUP_INPUT * 10 ** (gain / 20) for gain in STARTUP_GAIN_DB)
-    figures = []
-    for case, start in (("late", STARTUP_EN_RISE), ("tied", STARTUP_RAMP_END)):
-        final = measure.period_average(t, data[case], stop, CHOP_PERIOD, 5)
-        if not low <= final <= high:
-            raise measure.MeasureError(
-                f"startup {case}: output ends at {final * 1e3:.2f} mV, "
-                f"outside {low * 1e3:.1f} to {high * 1e3:.1f} mV")
-        settled = measure.settle_time(t, data[case], final, STARTUP_TOLERANCE, start, 5 * CHOP_PERIOD)
-        figures.append(settled * 1e6)
-    return {"settle_us": figures}
+    return {"settle_us": [_settle(t, data[case], stop, start, case)
+                          for case, start in (("late", STARTUP_EN_RISE), ("tied", STARTUP_RAMP_END))]}
+
+
+def startup_offset(folder):
+    data = measure.read_table(os.path.join(folder, "startup_offset.dat"), ["time", "late"])
+    return {"settle_us": _settle(data["time"], data["late"], STOP["startup_offset"], STARTUP_EN_RISE, "offset")}
 
 
 BENCHES = {
     "tran_dc": tran_dc,
+    "tran_dc_fullscale": tran_dc_fullscale,
     "tran_gain": tran_gain,
     "tran_offset": tran_offset,
     "cmrr": cmrr,
@@ -140,6 +151,7 @@ BENCHES = {
     "stb_cmfb": stb_cmfb,
     "noise": noise,
     "startup": startup,
+    "startup_offset": startup_offset,
 }
 
 

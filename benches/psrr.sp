@@ -15,7 +15,7 @@ vinn eln 0 sin({vdd/2} 0.25m 2k 0 0 180)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 1.3m 0 50n uic
+tran 20n 1.3m 0 500n uic
 let out = v(outp) - v(outn)
 let in = v(elp) - v(eln)
 let supply = v(vdd)

@@ -30,7 +30,7 @@ cloadn2 outn2 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 600u 0 50n uic
+tran 20n 600u 0 500n uic
 let case_late = v(outp1) - v(outn1)
 let case_tied = v(outp2) - v(outn2)
 wrdata startup.dat case_late case_tied

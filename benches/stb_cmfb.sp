@@ -20,6 +20,11 @@ xlowpass zp zn outp outn 0 lowpass
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+* the split pseudo-resistors let .op settle with the inputs far from VOCM, so
+* the operating point is started near the one that reset leaves in the chip
+.nodeset v(prb)={0.55*vdd-0.2} v(yp)={0.55*vdd} v(yn)={0.55*vdd} v(xcaps.gaten)={0.55*vdd-0.2} v(xcaps.gatep)={0.55*vdd-0.2} v(xcaps.midn)={0.55*vdd} v(xcaps.midp)={0.55*vdd}
++ v(xp)={0.55*vdd} v(xn)={0.55*vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -14,7 +14,7 @@ vinn eln 0 {vdd/2 - 0.5m}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 600u 0 50n uic
+tran 20n 600u 0 500n uic
 let out = v(outp) - v(outn)
 let in = v(elp) - v(eln)
 let idd = -i(vsupply)

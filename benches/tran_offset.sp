@@ -14,7 +14,7 @@ vinn eln 0 {vdd/2}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 400u 0 50n uic
+tran 20n 400u 0 500n uic
 let out = v(outp) - v(outn)
 wrdata tran_offset.dat out
 .endc

@@ -22,9 +22,12 @@ Operating point of the whole channel
 Timestep too small at a chopper edge
    The transient stopped now and then with "trouble with node inp" at a
    phase edge, and with "trouble with node prb" on the GOhm-level bias line.
-   The first clock_gen drove the 40 um switches with 110 to 150 ps edges.
-   The benches got the input pads' capacitance (0.5 pF), and the global
-   options are ``method=gear reltol=1e-4``.
+   The first clock_gen drove the 40 um switches with 110 to 150 ps edges,
+   and the input nodes had nothing but the switches and 10 kOhm. The benches
+   now load each input with its pad (0.5 pF), the second clock_gen gives
+   edges of 0.6 to 0.9 ns, and the options are ``method=gear reltol=1e-4``.
+   No whole-channel run has stopped since, but the cause inside the device
+   models is not known.
 
 A run that stopped early still gave a figure
    The post-processing took "the last ten periods" of whatever the run wrote,
@@ -69,7 +72,24 @@ Switch resistance at ss_cold
 Counter race in clock_gen
    The first reset counter used transmission-gate flip-flops clocked by an
    inverter pair, and one edge could advance two stages during the clock
-   skew. It was replaced by latches on the non-overlapping phases.
+   skew. Its successor, six set-only NAND latches, counted 1.25 periods at
+   ss_cold instead of 2 to 4.
+
+clock_gen too slow to simulate
+   The first clock_gen had 188 devices, with an rppd and cap_cmim delay line
+   in each non-overlap path, and the whole channel took about 4 minutes for
+   0.6 ms. The second one has 110 devices: the gap comes from one
+   current-starved inverter loaded by MOS gate capacitors, and the reset count
+   from two master-slave flip-flops on the non-overlapping phases. The channel
+   now runs 0.6 ms in about 100 s at tt.
+
+Reset count depends on the solver settings
+   In clock_gen alone, the two-bit counter's state jumps within one time step
+   during the non-overlap gap under some solver settings (default reltol,
+   or the trapezoidal method), so RST falls after 0.25 to 1.75 periods. With
+   the project's settings (gear, reltol = 1e-4) RST falls 2.75 periods after
+   BIASOK in the whole channel at tt. The cause is not found yet, so the
+   count is not relied on for more than a delay of a period or two.
 
 Capacitor network and low-pass
 ------------------------------

@@ -112,16 +112,21 @@ Second review
        recentre it.
      - blocks the specification
      - clock_gen gives chopper_out its own phases PO1 and PO2, both off while
-       RST is high. The startup run with a 6 mV OTA offset is not built yet.
-     - startup; the offset case is listed in signoff/pending
+       RST is high, so the OTA settles as a unity-gain buffer and its offset
+       is stored on Cin.
+     - startup; project row startup_offset (a 6 mV source in series with the
+       OTA input, EN rising after the ramp, 2.5 mV in, at tt)
    * - S3
      - The pseudo-resistor's gate is fixed at PRB while its Y-side terminal
        swings +- 125 mV, so its current grows exponentially and R Cfb falls
-       from 80 us toward 3 us. The gain at +- 2.5 mV in drops by 1 to 2 dB.
-     - costs margin
-     - Not fixed in this cut. A gate bias that follows the device's own
-       terminals is the planned fix.
-     - listed in signoff/pending
+       from 80 us toward 3 us. The gain at +- 2.5 mV in drops by 1 to 25%.
+     - blocks the specification
+     - Each pseudo-resistor is split in two halves. The Y-side half's gate is
+       coupled to Y by one Cu and set to PRB in reset, with a leaker pair to
+       PRB, so its VSG follows its own terminal. R_eq at +- 125 mV is 2.9 to
+       4.9 GOhm over the corners (block runs).
+     - project row gain_fullscale (2.5 mV DC at every corner); startup with
+       2.5 mV in
    * - S4
      - A common-mode step within the input port range passes through Cin to
        XP and XN and turns the input pair off at ss_cold for the 9 to 22 ms

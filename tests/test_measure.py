@@ -116,6 +116,16 @@ def test_phase_margin_with_low_frequency_doublet():
     assert measure.phase_margin(frequency, shaped) == pytest.approx(51.9, abs=0.2)
 
 
+def test_phase_margin_with_resistive_feedback_at_low_frequency():
+    # the pseudo-resistor into Cin gives -90 degrees where |T| peaks, far below
+    # the crossing, so the margin is that of the loop without it
+    frequency, loop = two_pole_loop(1.5e6, 20e6, dc_gain=36)
+    shaped = loop * (1 + 1j * frequency / 1e3) / (1j * frequency / 1e3)
+    assert abs(np.degrees(np.angle(shaped[0])) + 90) < 10
+    assert measure.phase_margin(frequency, shaped) == pytest.approx(measure.phase_margin(frequency, loop), abs=0.1)
+    assert measure.phase_margin(frequency, loop) == pytest.approx(87.3, abs=0.3)
+
+
 def test_phase_margin_of_positive_loop_fails():
     frequency, loop = two_pole_loop(1e6, 1e7)
     with pytest.raises(measure.MeasureError):

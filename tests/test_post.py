@@ -33,6 +33,15 @@ def test_tran_dc_gain_sign_and_current(tmp_path, capsys):
         assert "idd_ua = 42\n" in out
 
 
+def test_tran_dc_fullscale_gives_gain_only(tmp_path, capsys):
+    t = np.linspace(0, 600e-6, 30001)
+    write_table(tmp_path / "tran_dc_fullscale.dat", {"time": t, "out": np.full_like(t, 0.125),
+                                                     "in": np.full_like(t, 2.5e-3), "idd": np.full_like(t, 40e-6)})
+    code, out = run("tran_dc_fullscale", tmp_path, capsys)
+    assert code == 0
+    assert out == f"gain_db = {20 * math.log10(50):.6g}\n"
+
+
 def test_tran_gain_of_half_gain(tmp_path, capsys):
     t = np.linspace(0, 2.3e-3, 46001)
     signal = 1e-3 * np.sin(2 * np.pi * 1e3 * t)
@@ -89,6 +98,15 @@ def test_startup_settles_against_expected_level(tmp_path, capsys):
     assert code == 0
     figures = [float(line.split("=")[1]) for line in out.splitlines()]
     assert figures == pytest.approx([20 * math.log(50), 40 * math.log(50)], rel=0.01)
+
+
+def test_startup_offset_single_case(tmp_path, capsys):
+    t = np.linspace(0, 600e-6, 60001)
+    late = np.where(t < 50e-6, 0, 0.25 * (1 - np.exp(-(t - 50e-6) / 30e-6)))
+    write_table(tmp_path / "startup_offset.dat", {"time": t, "late": late})
+    code, out = run("startup_offset", tmp_path, capsys)
+    assert code == 0
+    assert float(out.split("=")[1]) == pytest.approx(30 * math.log(50), rel=0.01)
 
 
 def test_startup_refuses_a_low_steady_output(tmp_path, capsys):

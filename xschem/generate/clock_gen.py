@@ -3,7 +3,7 @@
 
 from pathlib import Path
 
-from schematic import mos, render, wire_cap
+from schematic import cap, mos, render, wire_cap
 
 GENERATOR = "xschem/generate/clock_gen.py"
 XSCHEM = Path(__file__).resolve().parent.parent
@@ -15,7 +15,6 @@ PORTS = [("CLK", "in"), ("EN", "in"), ("BIASOK", "in"), ("PH1", "out"), ("PH1B",
 # delay of both gaps
 STARVE_WN, STARVE_LN, STARVE_WP, STARVE_LP = "0.3u", "8u", "1u", "6u"
 DELAY_C = "2u"
-KEEP_W, KEEP_L = "0.15u", "0.5u"
 
 
 def inverter(name, a, y, wn, wp, l="0.13u", note=""):
@@ -39,27 +38,6 @@ def nor2(name, a, b, y, wn, wp, note=""):
             mos(name + "NB", "nmos", y, b, "VSS", "VSS", wn, "0.13u")]
 
 
-def transmission_gate(name, a, y, on, off, note=""):
-    return [mos(name + "N", "nmos", y, on, a, "VSS", "0.3u", "0.13u", note=note),
-            mos(name + "P", "pmos", y, off, a, "VDD", "0.3u", "0.13u")]
-
-
-def flip_flop(name, d, q, q_bar):
-    """Master-slave flip-flop cleared while run_en is low."""
-    master, master_out, master_back = name.lower() + "_master", name.lower() + "_master_out", name.lower() + "_master_back"
-    slave = name.lower() + "_slave"
-    # The slave shares its charge with master_out when it opens. A strong master_out driver and weak,
-    # long keepers make the write decisive, so the bit cannot be written back into the master.
-    return (transmission_gate(name + "TI", d, master, "phase2", "phase2_bar", note="master input, open in phase2")
-            + nand2(name + "M", "run_en", master, master_out, "0.6u", "0.6u", note="clear stores 0, drives the slave")
-            + inverter(name + "MI", master_out, master_back, KEEP_W, KEEP_W, KEEP_L, note="weak keeper")
-            + transmission_gate(name + "TM", master_back, master, "phase2_bar", "phase2", note="master keeper")
-            + transmission_gate(name + "TS", master_out, slave, "phase1", "phase1_bar", note="slave input, open in phase1")
-            + nor2(name + "S", "clear", slave, q, "0.3u", "0.6u", note="clear stores 0")
-            + inverter(name + "SI", q, q_bar, KEEP_W, KEEP_W, KEEP_L, note="weak keeper")
-            + transmission_gate(name + "TK", q_bar, slave, "phase1_bar", "phase1", note="slave keeper"))
-
-
 DEVICES = []
 
 # clock buffer and delayed clock
@@ -77,9 +55,9 @@ DEVICES += inverter("MDB", "clk_mid", "clk_late", "0.3u", "0.6u", note="squares 
 
 # non-overlapping phases, each one starts a delay after its clock edge
 DEVICES += nor2("MP1", "clk_bar", "clk_late", "phase1", "0.3u", "0.6u", note="phase1 while CLK and clk_late are high")
-DEVICES += inverter("MP1I", "phase1", "phase1_bar", "0.4u", "0.8u", note="fans out to 4 gates and the counter clocks")
+DEVICES += inverter("MP1I", "phase1", "phase1_bar", "0.4u", "0.8u", note="fans out to 4 gates")
 DEVICES += nand2("MP2", "clk_bar", "clk_late", "phase2_bar", "0.4u", "0.4u", note="phase2 while CLK and clk_late are low")
-DEVICES += inverter("MP2I", "phase2_bar", "phase2", "0.4u", "0.8u", note="fans out to 4 gates and the counter clocks")
+DEVICES += inverter("MP2I", "phase2_bar", "phase2", "0.4u", "0.8u", note="fans out to 4 gates")
 
 # output gates, reset overrides
 for k in (1, 2):
@@ -91,21 +69,28 @@ for k in (1, 2):
     DEVICES += inverter(f"MOB{k}", f"PO{k}", f"PO{k}B", "0.15u", "0.3u", note="40f load")
 
 # enable
-DEVICES += nand2("MEN", "EN", "BIASOK", "clear", "0.3u", "0.3u", note="clears the counter while EN or BIASOK is low")
-DEVICES += inverter("MENI", "clear", "run_en", "0.3u", "0.6u")
+DEVICES += nand2("MEN", "EN", "BIASOK", "clear", "0.3u", "0.3u", note="holds the release ramp at 0 while EN or BIASOK is low")
 
-# two-bit saturating counter on the non-overlapping phases, masters open in phase2, slaves in phase1
-DEVICES += nand2("MN0", "count0", "count1_bar", "next0", "0.3u", "0.3u", note="toggles until bit 1 is set")
-DEVICES += nand2("MN1", "count0_bar", "count1_bar", "next1", "0.3u", "0.3u", note="sets on count0, then holds")
-for k in (0, 1):
-    DEVICES += flip_flop(f"MF{k}", f"next{k}", f"count{k}", f"count{k}_bar")
+# release delay: a long PMOS stack charges a MIM capacitor once EN and BIASOK are high,
+# 25 to 80 us over the corners. It holds no state, so nothing can flip between time steps.
+for index in range(16):
+    upper = "VDD" if index == 0 else "delay%d" % index
+    lower = "release" if index == 15 else "delay%d" % (index + 1)
+    note = "16 in series, 160 um of channel, about 10 nA" if index == 0 else ""
+    DEVICES.append(mos("MRL%d" % (index + 1), "pmos", lower, "clear", upper, "VDD", "0.15u", "10u", note=note))
+DEVICES += [
+    mos("MRC", "nmos", "release", "clear", "VSS", "VSS", "0.3u", "0.13u", note="empties the ramp within 1 us"),
+    cap("CRL", "release", "VSS", "40u", "40u", note="2.4 pF, sets the delay with the stack"),
+]
 
-# reset out, falls when count0 rises for the third time
-DEVICES += nand2("MRS", "count0", "count1", "RST", "0.6u", "0.6u", note="drives cap_network and 4 gates")
+# reset out, falls when the ramp crosses mid-supply
+DEVICES += inverter("MRA", "release", "release_bar", "0.15u", "0.3u", note="slow ramp in, small so its crowbar current stays low")
+DEVICES += inverter("MRB", "release_bar", "release_again", "0.3u", "0.6u", note="sharpens the edge")
+DEVICES += inverter("MRS", "release_again", "RST", "0.6u", "1.2u", note="drives cap_network and 4 gates")
 DEVICES += inverter("MRI", "RST", "run", "0.4u", "0.8u", note="fans out to 2 gates")
 
 # wire loads
-DEVICES += [wire_cap(f"CWC{i + 1}", net, "VSS", "5f", note="clock and counter wiring")
+DEVICES += [wire_cap(f"CWC{i + 1}", net, "VSS", "5f", note="clock wiring")
             for i, net in enumerate(["clk_bar", "clk_late", "phase1", "phase1_bar", "phase2", "phase2_bar"])]
 DEVICES += [wire_cap(f"CW{i + 1}", net, "VSS", "30f", note="wiring to chopper_in")
             for i, net in enumerate(["PH1", "PH1B", "PH2", "PH2B"])]
@@ -114,7 +99,7 @@ DEVICES += [wire_cap(f"CW{i + 5}", net, "VSS", "10f", note="wiring to chopper_ou
 
 
 def schematic():
-    return render(PORTS, DEVICES, "clock_gen: non-overlapping chopper phases and reset counter", GENERATOR)
+    return render(PORTS, DEVICES, "clock_gen: non-overlapping chopper phases and reset release delay", GENERATOR)
 
 
 def main():

@@ -1,0 +1,23 @@
+* batchopexg tran_dc_fullscale: 2.5 mV DC, the full input range, through the chopped channel
+.include spice/batchopexg.spice
+.include benches/channel_fixture.spice
+
+* every transient starts from a 10 us supply ramp, because the flip-flops of
+* clock_gen leave the DC operating point ambiguous
+vsupply vdd 0 pwl(0 0 10u {vdd})
+venable en 0 {vdd}
+vinp elp 0 {vdd/2 + 1.25m}
+vinn eln 0 {vdd/2 - 1.25m}
+
+.save v(outp) v(outn) v(elp) v(eln) i(vsupply)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20n 600u 0 500n uic
+let out = v(outp) - v(outn)
+let in = v(elp) - v(eln)
+let idd = -i(vsupply)
+wrdata tran_dc_fullscale.dat out in idd
+.endc
+.end
