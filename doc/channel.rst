@@ -21,14 +21,15 @@ one unit capacitor, so it keeps its resistance while the output swings.
 Reset and start-up
 ------------------
 
-RST is high while EN or BIASOK is low, and clock_gen keeps it high for a
-further two to three CLK periods, counted by a two-bit counter, so that the
-supply, the bias and the OTA inputs have settled before the loop opens. While
-RST is high the reset switches short each Cfb, so the OTA sits as a
-unity-gain buffer at VOCM, both phases of chopper_in are on, so AP and AN sit
-together at the input common mode, and chopper_out is off, so the OTA's
-offset is stored on Cin instead of being shorted out. BIASOK goes high once
-IBIAS flows through the ota's bias branch.
+RST is high while EN or BIASOK is low. Once both are high, clock_gen
+charges a 2.4 pF MIM capacitor through a stack of 16 long PMOS, and RST falls
+when it crosses mid-supply, about 40 us later at tt, so that the supply, the
+bias and the OTA inputs have settled before the loop opens. While RST is high
+the reset switches short each Cfb, so the OTA sits as a unity-gain buffer at
+VOCM, both phases of chopper_in are on, so AP and AN sit together at the
+input common mode, and chopper_out is off, so the OTA's offset is stored on
+Cin instead of being shorted out. BIASOK goes high once IBIAS flows through
+the ota's bias branch.
 
 Ports
 -----
@@ -101,3 +102,14 @@ Changes to the planned leaf ports
 The estimated wire loads in each schematic are capacitors marked
 ``lvs_ignore=open``. ``make lvs-netlist`` writes the netlists without them
 into build/xschem/lvs/.
+
+Device models
+-------------
+
+Two facts about the kit's models were checked in block runs, because the
+figures depend on them. The cap_cmim units draw mismatch in the mismatch
+libraries (a two-seed run at tt gave Cin of 4254.4 and 4257.6 fF on one side),
+but the m copies of Cin share one draw, so the mismatch runs overstate Cin's
+mismatch by about ten times. The rppd resistors do make noise: the low-pass
+alone gave 222.6 nV/rtHz at its output at 1 kHz against 225.7 expected from
+4kT times its two legs.

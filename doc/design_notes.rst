@@ -21,13 +21,27 @@ Operating point of the whole channel
 
 Timestep too small at a chopper edge
    The transient stopped now and then with "trouble with node inp" at a
-   phase edge, and with "trouble with node prb" on the GOhm-level bias line.
-   The first clock_gen drove the 40 um switches with 110 to 150 ps edges,
-   and the input nodes had nothing but the switches and 10 kOhm. The benches
-   now load each input with its pad (0.5 pF), the second clock_gen gives
-   edges of 0.6 to 0.9 ns, and the options are ``method=gear reltol=1e-4``.
-   No whole-channel run has stopped since, but the cause inside the device
-   models is not known.
+   phase edge, in 3 of 60 mismatch runs, most often while both input phases
+   were on during reset, and once at the moment RST fell. The input nodes then
+   hang between 10 kOhm electrodes and a loop of four closed switches with
+   nothing across them. ``rshunt=1e13``, which puts 1e13 Ohm from every node
+   to ground (0.06 pA at VOCM, under 1% of a pseudo-resistor's current),
+   let every case that had stopped run through. The benches also load each
+   input with its pad (0.5 pF), and the phase edges are 0.6 to 0.9 ns.
+
+Operating point beside the one the chip reaches
+   With the split pseudo-resistors, .op with RST low found a state with PRB
+   at 0.78 V, above VCM, and XP 220 mV below VOCM, which the chip never
+   reaches from reset. The stb and noise benches now give .nodeset values
+   near the reset state (VOCM on the OTA nodes, VOCM - 0.2 V on PRB and the
+   coupled gates), and .op lands on XP within 16 mV of VCM at every corner.
+
+Loop-polarity check fooled by the pseudo-resistors
+   The phase margin code refused the OTA loop as positive because its phase
+   read -96 degrees where |T| peaks. Below about 1 kHz the feedback path is
+   the pseudo-resistor into the capacitive input, which gives -90 degrees.
+   The check now takes a loop as negative when the phase at the peak lies
+   between -135 and +45 degrees.
 
 A run that stopped early still gave a figure
    The post-processing took "the last ten periods" of whatever the run wrote,
@@ -78,18 +92,23 @@ Counter race in clock_gen
 clock_gen too slow to simulate
    The first clock_gen had 188 devices, with an rppd and cap_cmim delay line
    in each non-overlap path, and the whole channel took about 4 minutes for
-   0.6 ms. The second one has 110 devices: the gap comes from one
-   current-starved inverter loaded by MOS gate capacitors, and the reset count
-   from two master-slave flip-flops on the non-overlapping phases. The channel
+   0.6 ms. The second one has 80 devices: the gap comes from one
+   current-starved inverter loaded by MOS gate capacitors, and the channel
    now runs 0.6 ms in about 100 s at tt.
 
-Reset count depends on the solver settings
-   In clock_gen alone, the two-bit counter's state jumps within one time step
-   during the non-overlap gap under some solver settings (default reltol,
-   or the trapezoidal method), so RST falls after 0.25 to 1.75 periods. With
-   the project's settings (gear, reltol = 1e-4) RST falls 2.75 periods after
-   BIASOK in the whole channel at tt. The cause is not found yet, so the
-   count is not relied on for more than a delay of a period or two.
+Reset counter that never counted
+   A two-bit counter of master-slave flip-flops on the non-overlapping phases
+   replaced the latches. In 2 of 20 mismatch samples at tt it never left zero,
+   so RST stayed high until 580 us and the CMRR run read 48 dB. Traced inside,
+   a latch flipped within one 5 ns time step while its keeper was closed: the
+   slave's charge wrote back into the master, and elsewhere the solver jumped
+   between the two stable states of a latch across a phase edge. Driving the
+   slave from a buffer outside the master loop cured the first but not the
+   second. The counter is gone. RST now falls when a MIM capacitor (2.4 pF),
+   charged through a stack of 16 long PMOS once EN and BIASOK are high,
+   crosses mid-supply, about 40 us after BIASOK at tt. It holds no state, so
+   nothing can flip between time steps. RST no longer falls at a CLK edge, so
+   the first chopping half period after reset may be a short one.
 
 Capacitor network and low-pass
 ------------------------------

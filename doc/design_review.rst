@@ -99,9 +99,10 @@ Second review
        only about 0.3 V. Reset then opens before XP and XN reach their common
        mode, and only the pseudo-resistors can lift them (9 to 22 ms).
      - blocks the specification
-     - clock_gen keeps RST high for two to four whole CLK periods after EN and
-       BIASOK are both high, counted by a small counter held in reset until
-       then, so VDD, the bias and the OTA inputs settle first. The startup
+     - clock_gen keeps RST high for about 40 us (tt) after EN and BIASOK are
+       both high, timed by a MIM capacitor charged through a long PMOS stack
+       and emptied while either is low, so VDD, the bias and the OTA inputs
+       settle first. The startup
        bench judges the output against the level that the gain limits allow
        (236.0 to 264.8 mV for 2.5 mV in), not against its own last value.
      - startup, both cases

@@ -72,7 +72,7 @@ for k in (1, 2):
 DEVICES += nand2("MEN", "EN", "BIASOK", "clear", "0.3u", "0.3u", note="holds the release ramp at 0 while EN or BIASOK is low")
 
 # release delay: a long PMOS stack charges a MIM capacitor once EN and BIASOK are high,
-# 25 to 80 us over the corners. It holds no state, so nothing can flip between time steps.
+# about 40 us at tt. It holds no state, so nothing can flip between time steps.
 for index in range(16):
     upper = "VDD" if index == 0 else "delay%d" % index
     lower = "release" if index == 15 else "delay%d" % (index + 1)
