@@ -1,5 +1,9 @@
 * channel in its bench: electrodes, clock, bias and loads
 
+* electrode common mode, which rises with the supply because the body is biased
+* from the chip; inputs above a ramping VDD also stall the solver
+vcommon_ramp ecm 0 pwl(0 0 10u {vdd/2})
+
 * 10 kOhm electrodes from the sources at elp and eln
 relectp elp inp 10k
 relectn eln inn 10k

@@ -8,7 +8,7 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 venable en 0 {vdd}
 
 * the 2 kHz differential tone sets the gain that the common-mode response is held against
-vcommon cm 0 sin({vdd/2} 50m 1k)
+vcommon cm ecm sin(0 50m 1k)
 vinp elp cm sin(0 0.25m 2k 0 0 0)
 vinn eln cm sin(0 0.25m 2k 0 0 180)
 
@@ -17,7 +17,7 @@ vinn eln cm sin(0 0.25m 2k 0 0 180)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 1.3m 0 500n uic
+tran 20n 1.3m 0 50n uic
 let out = v(outp) - v(outn)
 let in = v(elp) - v(eln)
 let common = (v(elp) + v(eln)) / 2

@@ -7,15 +7,15 @@
 vsupply vdd ripple pwl(0 0 10u {vdd})
 vripple ripple 0 sin(0 25m 1k)
 venable en 0 {vdd}
-vinp elp 0 sin({vdd/2} 0.25m 2k 0 0 0)
-vinn eln 0 sin({vdd/2} 0.25m 2k 0 0 180)
+vinp elp ecm sin(0 0.25m 2k 0 0 0)
+vinn eln ecm sin(0 0.25m 2k 0 0 180)
 
 .save v(outp) v(outn) v(elp) v(eln) v(vdd)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 1.3m 0 500n uic
+tran 20n 1.3m 0 50n uic
 let out = v(outp) - v(outn)
 let in = v(elp) - v(eln)
 let supply = v(vdd)

@@ -3,8 +3,10 @@
 
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vclock clock 0 pulse(0 {vdd} 5u 2n 2n 9.998u 20u)
-vinp elp 0 {vdd/2 + 1.25m}
-vinn eln 0 {vdd/2 - 1.25m}
+* electrode common mode rises with the supply
+vcommon_ramp ecm 0 pwl(0 0 10u {vdd/2})
+vinp elp ecm 1.25m
+vinn eln ecm -1.25m
 
 * case 1: EN rises at 50 us
 venable late 0 pwl(0 0 50u 0 50.002u {vdd})
@@ -30,7 +32,7 @@ cloadn2 outn2 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 600u 0 500n uic
+tran 20n 600u 0 50n uic
 let case_late = v(outp1) - v(outn1)
 let case_tied = v(outp2) - v(outn2)
 wrdata startup.dat case_late case_tied

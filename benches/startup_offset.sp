@@ -17,8 +17,10 @@ xlowpass ZP ZN OUTP OUTN VSS lowpass
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vclock clock 0 pulse(0 {vdd} 5u 2n 2n 9.998u 20u)
 rclock clock clk 1k
-vinp elp 0 {vdd/2 + 1.25m}
-vinn eln 0 {vdd/2 - 1.25m}
+* electrode common mode rises with the supply
+vcommon_ramp ecm 0 pwl(0 0 10u {vdd/2})
+vinp elp ecm 1.25m
+vinn eln ecm -1.25m
 relectp elp inp 10k
 relectn eln inn 10k
 cpadp inp 0 0.5p
@@ -34,7 +36,7 @@ cloadn outn 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 600u 0 500n uic
+tran 20n 600u 0 50n uic
 let late = v(outp) - v(outn)
 wrdata startup_offset.dat late
 .endc

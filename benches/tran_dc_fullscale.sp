@@ -6,15 +6,15 @@
 * clock_gen leave the DC operating point ambiguous
 vsupply vdd 0 pwl(0 0 10u {vdd})
 venable en 0 {vdd}
-vinp elp 0 {vdd/2 + 1.25m}
-vinn eln 0 {vdd/2 - 1.25m}
+vinp elp ecm 1.25m
+vinn eln ecm -1.25m
 
 .save v(outp) v(outn) v(elp) v(eln) i(vsupply)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 600u 0 500n uic
+tran 20n 600u 0 50n uic
 let out = v(outp) - v(outn)
 let in = v(elp) - v(eln)
 let idd = -i(vsupply)

@@ -6,15 +6,15 @@
 * clock_gen leave the DC operating point ambiguous
 vsupply vdd 0 pwl(0 0 10u {vdd})
 venable en 0 {vdd}
-vinp elp 0 sin({vdd/2} 0.5m 1k 0 0 0)
-vinn eln 0 sin({vdd/2} 0.5m 1k 0 0 180)
+vinp elp ecm sin(0 0.5m 1k 0 0 0)
+vinn eln ecm sin(0 0.5m 1k 0 0 180)
 
 .save v(outp) v(outn) v(elp) v(eln)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 2.3m 0 500n uic
+tran 20n 2.3m 0 50n uic
 let out = v(outp) - v(outn)
 let in = v(elp) - v(eln)
 wrdata tran_gain.dat out in

@@ -6,15 +6,15 @@
 * clock_gen leave the DC operating point ambiguous
 vsupply vdd 0 pwl(0 0 10u {vdd})
 venable en 0 {vdd}
-vinp elp 0 {vdd/2}
-vinn eln 0 {vdd/2}
+vinp elp ecm 0
+vinn eln ecm 0
 
 .save v(outp) v(outn)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 400u 0 500n uic
+tran 20n 400u 0 50n uic
 let out = v(outp) - v(outn)
 wrdata tran_offset.dat out
 .endc

@@ -83,9 +83,17 @@ DEVICES += [
     cap("CRL", "release", "VSS", "40u", "40u", note="2.4 pF, sets the delay with the stack"),
 ]
 
-# reset out, falls when the ramp crosses mid-supply
-DEVICES += inverter("MRA", "release", "release_bar", "0.15u", "0.3u", note="slow ramp in, small so its crowbar current stays low")
-DEVICES += inverter("MRB", "release_bar", "release_again", "0.3u", "0.6u", note="sharpens the edge")
+# reset out: a Schmitt trigger snaps RST down once the ramp passes its upper threshold.
+# A plain inverter chain let RST fall over a microsecond, with the chopper switches half on.
+DEVICES += [
+    mos("MTP1", "pmos", "trigger_up", "release", "VDD", "VDD", "0.3u", "0.13u", note="Schmitt input stack"),
+    mos("MTP2", "pmos", "release_bar", "release", "trigger_up", "VDD", "0.3u", "0.13u"),
+    mos("MTN2", "nmos", "release_bar", "release", "trigger_down", "VSS", "0.3u", "0.13u"),
+    mos("MTN1", "nmos", "trigger_down", "release", "VSS", "VSS", "0.3u", "0.13u"),
+    mos("MTFP", "pmos", "trigger_up", "release_bar", "VSS", "VDD", "0.3u", "0.13u", note="feedback, sets the hysteresis"),
+    mos("MTFN", "nmos", "trigger_down", "release_bar", "VDD", "VSS", "0.3u", "0.13u", note="feedback, sets the hysteresis"),
+]
+DEVICES += inverter("MRB", "release_bar", "release_again", "0.3u", "0.6u", note="buffers the trigger")
 DEVICES += inverter("MRS", "release_again", "RST", "0.6u", "1.2u", note="drives cap_network and 4 gates")
 DEVICES += inverter("MRI", "RST", "run", "0.4u", "0.8u", note="fans out to 2 gates")
 
