@@ -22,8 +22,8 @@ Reset and start-up
 ------------------
 
 RST is high while EN or BIASOK is low. Once both are high, clock_gen
-charges a 2.4 pF MIM capacitor through a stack of 16 long PMOS, and RST falls
-when it crosses mid-supply, about 40 us later at tt, so that the supply, the
+charges a 2.4 pF MIM capacitor through a stack of 16 long PMOS, and a Schmitt
+trigger drops RST when it crosses the upper threshold, about 40 us later at tt, so that the supply, the
 bias and the OTA inputs have settled before the loop opens. While RST is high
 the reset switches short each Cfb, so the OTA sits as a unity-gain buffer at
 VOCM, both phases of chopper_in are on, so AP and AN sit together at the

@@ -19,15 +19,18 @@ Operating point of the whole channel
    10 us supply ramp with ``uic``, as the chip itself does, and the bias
    current ramps with the supply.
 
-Timestep too small at a chopper edge
-   The transient stopped now and then with "trouble with node inp" at a
-   phase edge, in 3 of 60 mismatch runs, most often while both input phases
-   were on during reset, and once at the moment RST fell. The input nodes then
-   hang between 10 kOhm electrodes and a loop of four closed switches with
-   nothing across them. ``rshunt=1e13``, which puts 1e13 Ohm from every node
-   to ground (0.06 pA at VOCM, under 1% of a pseudo-resistor's current),
-   let every case that had stopped run through. The benches also load each
-   input with its pad (0.5 pF), and the phase edges are 0.6 to 0.9 ns.
+Timestep too small at the input node
+   The transient stopped with "trouble with node inp" in three situations:
+   at a phase edge now and then (3 of 60 mismatch runs), while the electrode
+   sources sat above a supply that was still ramping, and when RST fell over
+   a microsecond with both input phases on. The fixes, in that order:
+   ``rshunt=1e13`` (1e13 Ohm from every node to ground, 0.06 pA at VOCM,
+   under 1% of a pseudo-resistor's current) with ``itl4=100``; an electrode
+   common mode that ramps with the supply, as it does when the body is biased
+   from the chip; a Schmitt trigger that snaps RST down. With a 500 ns
+   maximum step the release still stopped the run at ff_cold, so every
+   transient keeps a 50 ns maximum step. The benches also load each input
+   with its pad (0.5 pF), and the phase edges are 0.6 to 0.9 ns.
 
 Operating point beside the one the chip reaches
    With the split pseudo-resistors, .op with RST low found a state with PRB
@@ -35,6 +38,9 @@ Operating point beside the one the chip reaches
    reaches from reset. The stb and noise benches now give .nodeset values
    near the reset state (VOCM on the OTA nodes, VOCM - 0.2 V on PRB and the
    coupled gates), and .op lands on XP within 16 mV of VCM at every corner.
+   In 18 of 20 mismatch samples .op still failed after gmin and source
+   stepping and fell back to a transient operating point far from VOCM.
+   ``itl1=1000`` gives Newton the iterations it needs.
 
 Loop-polarity check fooled by the pseudo-resistors
    The phase margin code refused the OTA loop as positive because its phase
@@ -106,9 +112,10 @@ Reset counter that never counted
    slave from a buffer outside the master loop cured the first but not the
    second. The counter is gone. RST now falls when a MIM capacitor (2.4 pF),
    charged through a stack of 16 long PMOS once EN and BIASOK are high,
-   crosses mid-supply, about 40 us after BIASOK at tt. It holds no state, so
-   nothing can flip between time steps. RST no longer falls at a CLK edge, so
-   the first chopping half period after reset may be a short one.
+   crosses the upper threshold of a Schmitt trigger, about 40 us after BIASOK
+   at tt. Only the trigger has two states, and it snaps once. RST no longer
+   falls at a CLK edge, so the first chopping half period after reset may be
+   a short one.
 
 Capacitor network and low-pass
 ------------------------------
