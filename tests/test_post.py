@@ -16,6 +16,12 @@ def write_table(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
+def write_steady(path, stop, out, inputs, points=30001):
+    t = np.linspace(0, stop, points)
+    write_table(path, {"time": t, "out": np.full_like(t, out), "in": np.full_like(t, inputs),
+                       "idd": np.full_like(t, 40e-6)})
+
+
 def run(bench, folder, capsys):
     code = post.main(["post", bench, str(folder)])
     return code, capsys.readouterr().out
@@ -34,9 +40,7 @@ def test_tran_dc_gain_sign_and_current(tmp_path, capsys):
 
 
 def test_tran_dc_fullscale_gives_gain_only(tmp_path, capsys):
-    t = np.linspace(0, 600e-6, 30001)
-    write_table(tmp_path / "tran_dc_fullscale.dat", {"time": t, "out": np.full_like(t, 0.125),
-                                                     "in": np.full_like(t, 2.5e-3), "idd": np.full_like(t, 40e-6)})
+    write_steady(tmp_path / "tran_dc_fullscale.dat", 600e-6, 0.125, 2.5e-3)
     code, out = run("tran_dc_fullscale", tmp_path, capsys)
     assert code == 0
     assert out == f"gain_db = {20 * math.log10(50):.6g}\n"
@@ -128,9 +132,7 @@ def test_missing_and_garbled_inputs_fail(tmp_path, capsys):
 
 
 def test_run_that_stopped_early_fails(tmp_path, capsys):
-    t = np.linspace(0, 345e-6, 20001)
-    write_table(tmp_path / "tran_dc.dat", {"time": t, "out": np.full_like(t, 0.1),
-                                           "in": np.full_like(t, 1e-3), "idd": np.full_like(t, 40e-6)})
+    write_steady(tmp_path / "tran_dc.dat", 345e-6, 0.1, 1e-3)
     code, out = run("tran_dc", tmp_path, capsys)
     assert code == 1
     assert out == ""
