@@ -14,28 +14,28 @@ IBIAS (1 uA) --> ota bias --> BN, PRB, BIASOK ;  cmfb --> VCM, CMC ;  EN static 
 
 ## Results
 
-All figures below come from the schematic (the seven leaf cells netlisted from xschem, with estimated wire loads), in one `signoff run signoff/batchopexg.toml` of 2026-12-25, taken from its spec/table.md. No layout is drawn yet, so no figure is from an extracted layout. The white floor is an estimate from .noise of the unchopped loop, as ngspice has no periodic noise analysis.
+All figures below come from the schematic (the seven leaf cells netlisted from xschem, with estimated wire loads), in one `signoff run signoff/batchopexg.toml` of 2026-12-25 (the run inside `.ci/run` on a fresh clone), taken from its spec/table.md. No layout is drawn yet, so no figure is from an extracted layout. The white floor is an estimate from .noise of the unchopped loop, as ngspice has no periodic noise analysis.
 
-| Row | Limit | Figure | Corner | Status |
-|---|---|---|---|---|
-| DC gain, 1 mV in (function_tt) | 39.5 to 40.5 dB | 40.03 dB | tt | met |
-| DC gain, 1 mV in (function) | 39.5 to 40.5 dB | 39.91 to 40.09 dB | all four | met |
-| gain at 1 kHz, 2 mVpp | 39.5 to 40.5 dB | 39.74 to 40.02 dB | all four | met |
-| white noise floor (estimate) | at most 60 nV/rtHz | 52.8 nV/rtHz | ss_hot | met |
-| residual offset, \|mean\| + 3 sigma | at most 50 uV | 0.77 uV | tt, 20 samples | met |
-| CMRR at 1 kHz | at least 60 dB | 102.2 to 115.5 dB in 19 samples, one run stopped | tt, 20 samples | pending |
-| PSRR at 1 kHz | at least 60 dB | 98.2 dB worst | tt, 20 samples | met |
-| OTA loop phase margin | at least 55 deg | 128.8 deg worst | all four | met |
-| CMFB loop phase margin | at least 50 deg | 71.9 deg worst | all four | met |
-| supply current | at most 60 uA | 39.6 uA | tt | met |
-| startup, EN late and EN tied high | at most 500 us | 236.7 us worst | all four | met |
-| input DC level (project row) | at most 50 mV | 15.9 mV worst | all four | met |
-| input DC level, mismatch (project row) | at most 50 mV | 528.8 mV worst | tt, 20 samples | pending |
-| DC gain, 2.5 mV in (project row) | 39.5 to 40.5 dB | 39.88 to 40.13 dB | all four | met |
-| startup with 6 mV OTA offset (project row) | at most 500 us | 175.6 us | tt | met |
-| model gain, controller and flow rows | | not built yet | | pending |
+| Row | Limit | Figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| DC gain, 1 mV in (function_tt) | 39.5 to 40.5 dB | 40.03 dB | tt | schematic | met |
+| DC gain, 1 mV in (function) | 39.5 to 40.5 dB | 39.91 to 40.09 dB | all four | schematic | met |
+| gain at 1 kHz, 2 mVpp | 39.5 to 40.5 dB | 39.74 to 40.02 dB | all four | schematic | met |
+| white noise floor (estimate) | at most 60 nV/rtHz | 52.8 nV/rtHz | ss_hot | schematic | met |
+| residual offset, \|mean\| + 3 sigma | at most 50 uV | 0.77 uV | tt, 20 samples | schematic | met |
+| CMRR at 1 kHz | at least 60 dB | 102.2 to 115.5 dB in 19 samples, one run stopped | tt, 20 samples | schematic | pending |
+| PSRR at 1 kHz | at least 60 dB | 98.2 dB worst | tt, 20 samples | schematic | met |
+| OTA loop phase margin | at least 55 deg | 128.8 deg worst | all four | schematic | met |
+| CMFB loop phase margin | at least 50 deg | 71.9 deg worst | all four | schematic | met |
+| supply current | at most 60 uA | 39.6 uA | tt | schematic | met |
+| startup, EN late and EN tied high | at most 500 us | 236.7 us worst | all four | schematic | met |
+| input DC level (project row) | at most 50 mV | 15.9 mV worst | all four | schematic | met |
+| input DC level, mismatch (project row) | at most 50 mV | 528.8 mV worst | tt, 20 samples | schematic | pending |
+| DC gain, 2.5 mV in (project row) | 39.5 to 40.5 dB | 39.88 to 40.13 dB | all four | schematic | met |
+| startup with 6 mV OTA offset (project row) | at most 500 us | 175.6 us | tt | schematic | met |
+| model gain, controller and flow rows | | not built yet | | none | pending |
 
-The run took 33 minutes on 8 cores. signoff/pending says why each pending row is open.
+The whole `.ci/run` took 34.5 minutes on 8 cores, over the 30 minutes aimed for. signoff/pending says why each pending row is open.
 
 ## Using it
 
