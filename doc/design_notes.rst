@@ -40,7 +40,10 @@ Operating point beside the one the chip reaches
    coupled gates), and .op lands on XP within 16 mV of VCM at every corner.
    In 18 of 20 mismatch samples .op still failed after gmin and source
    stepping and fell back to a transient operating point far from VOCM.
-   ``itl1=1000`` gives Newton the iterations it needs.
+   ``itl1=1000`` brought that down to 12 of 20 (worst 528.8 mV). The coupled
+   gates of the split pseudo-resistors have no firm DC level, set only by
+   leakers against gate leakage, so the cause may be in the circuit and not
+   only in the solver. This is still open.
 
 Loop-polarity check fooled by the pseudo-resistors
    The phase margin code refused the OTA loop as positive because its phase
