@@ -2,8 +2,8 @@
 .include spice/batchopexg.spice
 .include benches/channel_fixture.spice
 
-* every transient starts from a 10 us supply ramp, because the flip-flops of
-* clock_gen leave the DC operating point ambiguous
+* every transient starts from a 10 us supply ramp, the way the chip powers up,
+* so that reset sets the state
 vsupply vdd 0 pwl(0 0 10u {vdd})
 venable en 0 {vdd}
 
@@ -13,6 +13,10 @@ vinp elp cm sin(0 0.25m 2k 0 0 0)
 vinn eln cm sin(0 0.25m 2k 0 0 180)
 
 .save v(outp) v(outn) v(elp) v(eln)
+
+* tighter truncation error control: one mismatch sample stopped at a chopper
+* edge with 'timestep too small' at the default
+.option trtol=1
 
 .control
 set wr_singlescale

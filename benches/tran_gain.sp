@@ -2,8 +2,8 @@
 .include spice/batchopexg.spice
 .include benches/channel_fixture.spice
 
-* every transient starts from a 10 us supply ramp, because the flip-flops of
-* clock_gen leave the DC operating point ambiguous
+* every transient starts from a 10 us supply ramp, the way the chip powers up,
+* so that reset sets the state
 vsupply vdd 0 pwl(0 0 10u {vdd})
 venable en 0 {vdd}
 vinp elp ecm sin(0 0.5m 1k 0 0 0)

@@ -29,8 +29,11 @@ Timestep too small at the input node
    common mode that ramps with the supply, as it does when the body is biased
    from the chip; a Schmitt trigger that snaps RST down. With a 500 ns
    maximum step the release still stopped the run at ff_cold, so every
-   transient keeps a 50 ns maximum step. The benches also load each input
-   with its pad (0.5 pF), and the phase edges are 0.6 to 0.9 ns.
+   transient keeps a 50 ns maximum step. One CMRR mismatch sample still
+   stopped at 65 us, and ``trtol=1`` in the cmrr bench (tighter truncation
+   error control) carried it through, at 110.5 dB, the same to 0.03 dB under
+   two other settings. The benches also load each input with its pad
+   (0.5 pF), and the phase edges are 0.6 to 0.9 ns.
 
 Operating point beside the one the chip reaches
    With the split pseudo-resistors, .op with RST low found a state with PRB

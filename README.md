@@ -14,7 +14,7 @@ IBIAS (1 uA) --> ota bias --> BN, PRB, BIASOK ;  cmfb --> VCM, CMC ;  EN static 
 
 ## Results
 
-All figures below come from the schematic (the seven leaf cells netlisted from xschem, with estimated wire loads), in one `signoff run signoff/batchopexg.toml` of 2026-12-25 (the run inside `.ci/run` on a fresh clone), taken from its spec/table.md. No layout is drawn yet, so no figure is from an extracted layout. The white floor is an estimate from .noise of the unchopped loop, as ngspice has no periodic noise analysis.
+All figures below come from the schematic (the seven leaf cells netlisted from xschem, with estimated wire loads), in the `signoff run signoff/batchopexg.toml` of 2026-12-25 inside `.ci/run` on a fresh clone, taken from its spec/table.md. The CMRR row is from `signoff sim signoff/batchopexg.toml cmrr --corner tt` after its bench got a tighter time step. No layout is drawn yet, so no figure is from an extracted layout. The white floor is an estimate from .noise of the unchopped loop, as ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -23,7 +23,7 @@ All figures below come from the schematic (the seven leaf cells netlisted from x
 | gain at 1 kHz, 2 mVpp | 39.5 to 40.5 dB | 39.74 to 40.02 dB | all four | schematic | met |
 | white noise floor (estimate) | at most 60 nV/rtHz | 52.8 nV/rtHz | ss_hot | schematic | met |
 | residual offset, \|mean\| + 3 sigma | at most 50 uV | 0.77 uV | tt, 20 samples | schematic | met |
-| CMRR at 1 kHz | at least 60 dB | 102.2 to 115.5 dB in 19 samples, one run stopped | tt, 20 samples | schematic | pending |
+| CMRR at 1 kHz | at least 60 dB | 102.2 dB worst | tt, 20 samples | schematic | met |
 | PSRR at 1 kHz | at least 60 dB | 98.2 dB worst | tt, 20 samples | schematic | met |
 | OTA loop phase margin | at least 55 deg | 128.8 deg worst | all four | schematic | met |
 | CMFB loop phase margin | at least 50 deg | 71.9 deg worst | all four | schematic | met |
@@ -35,7 +35,7 @@ All figures below come from the schematic (the seven leaf cells netlisted from x
 | startup with 6 mV OTA offset (project row) | at most 500 us | 175.6 us | tt | schematic | met |
 | model gain, controller and flow rows | | not built yet | | none | pending |
 
-The whole `.ci/run` took 34.5 minutes on 8 cores, over the 30 minutes aimed for. signoff/pending says why each pending row is open.
+The whole `.ci/run` took 34.5 minutes on 8 cores before that change, over the 30 minutes aimed for. signoff/pending says why each pending row is open.
 
 ## Using it
 
