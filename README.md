@@ -14,7 +14,7 @@ IBIAS (1 uA) --> ota bias --> BN, PRB, BIASOK ;  cmfb --> VCM, CMC ;  EN static 
 
 ## Results
 
-All figures below come from the schematic (the seven leaf cells netlisted from xschem, with estimated wire loads), in the `signoff run signoff/batchopexg.toml` of 2026-12-25 inside `.ci/run` on a fresh clone, taken from its spec/table.md. The CMRR row is from `signoff sim signoff/batchopexg.toml cmrr --corner tt` after its bench got a tighter time step. No layout is drawn yet, so no figure is from an extracted layout. The white floor is an estimate from .noise of the unchopped loop, as ngspice has no periodic noise analysis.
+All figures below come from the schematic (the seven leaf cells netlisted from xschem, with estimated wire loads), in the `signoff run signoff/batchopexg.toml` of 2026-12-25 inside `.ci/run` on a fresh clone, taken from its spec/table.md. No layout is drawn yet, so no figure is from an extracted layout. The white floor is an estimate from .noise of the unchopped loop, as ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ All figures below come from the schematic (the seven leaf cells netlisted from x
 | startup with 6 mV OTA offset (project row) | at most 500 us | 175.6 us | tt | schematic | met |
 | model gain, controller and flow rows | | not built yet | | none | pending |
 
-The whole `.ci/run` took 34.5 minutes on 8 cores before that change, over the 30 minutes aimed for. signoff/pending says why each pending row is open.
+The whole `.ci/run` took 2344 s (39 minutes) on 8 cores, over the 30 minutes aimed for. signoff/pending says why each pending row is open.
 
 ## Using it
 
