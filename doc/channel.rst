@@ -106,8 +106,9 @@ into build/xschem/lvs/.
 Device models
 -------------
 
-Two facts about the kit's models were checked in block runs, because the
-figures depend on them. The cap_cmim units draw mismatch in the mismatch
+Two facts about the kit's models were checked in block runs on the schematic
+(characterisation decks run while designing, not kept in the project),
+because the figures depend on them. The cap_cmim units draw mismatch in the mismatch
 libraries (a two-seed run at tt gave Cin of 4254.4 and 4257.6 fF on one side),
 but the m copies of Cin share one draw, so the mismatch runs overstate Cin's
 mismatch by about ten times. The rppd resistors do make noise: the low-pass

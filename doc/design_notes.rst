@@ -2,7 +2,10 @@ Design notes
 ============
 
 Failures met while building the first channel, each with its cause and the fix.
-Figures are from schematic runs at the corner named.
+Every figure is from the schematic at the corner named. Figures of one block
+come from characterisation decks run beside the project while designing,
+which are not kept in it; figures of the whole channel come from
+``signoff sim`` or ``signoff run`` on signoff/batchopexg.toml on 2026-12-25.
 
 Build and simulation
 --------------------
