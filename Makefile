@@ -8,7 +8,7 @@ CELLS := clock_gen chopper_in cap_network ota cmfb chopper_out lowpass
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist lvs-netlist sim check test clean
+.PHONY: all netlist layout lvs-netlist sim check test clean
 
 all: netlist
 
@@ -21,6 +21,18 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "symbols missing in $*"; rm -f $@; exit 1; }
+
+# layout: one Magic script a drawn cell, GDS into build/layout
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS for $*"; tail -20 build/layout/$*.log; exit 1; }
 
 clean:
 	rm -rf build spec
