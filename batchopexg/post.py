@@ -17,7 +17,11 @@ NOMINAL_GAIN = 100.0
 
 # run lengths of the decks; a run that stopped early gives no figure
 STOP = {"tran_dc": 600e-6, "tran_dc_fullscale": 600e-6, "tran_gain": 2.3e-3, "tran_offset": 400e-6,
-        "cmrr": 1.3e-3, "psrr": 1.3e-3, "startup": 600e-6, "startup_offset": 600e-6}
+        "cmrr": 1.3e-3, "psrr": 1.3e-3, "startup": 600e-6, "startup_offset": 600e-6, "reset_current": 60e-6}
+
+# what ngspice prints when its .op failed and it took the end of a short
+# transient instead; such a state is no operating point
+TRANSIENT_FALLBACK = "Transient op started"
 
 # startup is judged against the gain the channel must have, not its own end value
 STARTUP_INPUT = 2.5e-3
@@ -77,6 +81,25 @@ def psrr(folder):
     return {"psrr_db": _rejection(folder, "psrr", "supply")}
 
 
+def reset_current(folder):
+    data = measure.read_table(os.path.join(folder, "reset_current.dat"), ["time", "inp", "inn"])
+    t, stop = data["time"], STOP["reset_current"]
+    currents = [measure.average(t, data[side], stop - 30e-6, stop) for side in ("inp", "inn")]
+    return {"electrode_na": abs(measure.worst(currents)) * 1e9}
+
+
+def _check_operating_point(folder):
+    """Refuse a run whose .op fell back to ngspice's transient operating point."""
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path, errors="replace") as handle:
+            log = handle.read()
+    except OSError as error:
+        raise measure.MeasureError(f"can't read {path}: {error}") from error
+    if TRANSIENT_FALLBACK in log:
+        raise measure.MeasureError(".op did not converge: ngspice fell back to a transient operating point")
+
+
 def _read_values(path, names):
     try:
         with open(path) as handle:
@@ -103,16 +126,20 @@ def _loop(folder, bench):
 
 
 def stb_ota(folder):
-    values = _read_values(os.path.join(folder, "stb_ota_op.txt"), ["input_cm", "output_diff"])
+    _check_operating_point(folder)
+    values = _read_values(os.path.join(folder, "stb_ota_op.txt"), ["input_cm", "output_diff", "hold_p", "hold_n"])
     offset = measure.worst([values["input_cm"], values["output_diff"]])
-    return {"pm_deg": _loop(folder, "stb_ota"), "input_dc_mv": abs(offset) * 1e3}
+    hold = measure.worst([values["hold_p"], values["hold_n"]])
+    return {"pm_deg": _loop(folder, "stb_ota"), "input_dc_mv": abs(offset) * 1e3, "hold_pa": abs(hold) * 1e12}
 
 
 def stb_cmfb(folder):
+    _check_operating_point(folder)
     return {"pm_deg": _loop(folder, "stb_cmfb")}
 
 
 def noise(folder):
+    _check_operating_point(folder)
     data = measure.read_table(os.path.join(folder, "noise.dat"), ["frequency", "density"])
     floor = measure.harmonic_noise(data["frequency"], data["density"], CHOP_FREQUENCY)
     return {"white_nv": floor * 1e9}
@@ -152,6 +179,7 @@ BENCHES = {
     "noise": noise,
     "startup": startup,
     "startup_offset": startup_offset,
+    "reset_current": reset_current,
 }
 
 

@@ -1,35 +1,18 @@
 * batchopexg startup_offset: EN rising after a supply ramp, 2.5 mV in, 6 mV offset at the OTA input
 .include spice/batchopexg.spice
-
-* the channel with a 6 mV source in series with the OTA's XP input, a 3-sigma
-* offset placed by hand; the offset must be stored on Cin during reset
-.subckt channel_offset INP INN OUTP OUTN CLK EN IBIAS VDD VSS
-xclock CLK EN BIASOK PH1 PH1B PH2 PH2B PO1 PO1B PO2 PO2B RST VDD VSS clock_gen
-xchopin INP INN AP AN XP XN PH1 PH1B PH2 PH2B VSS VSS VSS VDD VSS chopper_in
-xcaps AP AN XP XN YP YN RST PRB VDD VSS cap_network
-voffset XPO XP 6m
-xota XPO XN YP YN CMC IBIAS BN PRB BIASOK VCM VDD VSS ota
-xcmfb YP YN CMC BN VCM VDD VSS cmfb
-xchopout YP YN ZP ZN PO1 PO1B PO2 PO2B VDD VSS chopper_out
-xlowpass ZP ZN OUTP OUTN VSS lowpass
-.ends channel_offset
+.include benches/fixture_chopped.spice
 
 vsupply vdd 0 pwl(0 0 10u {vdd})
-vclock clock 0 pulse(0 {vdd} 5u 2n 2n 9.998u 20u)
-rclock clock clk 1k
-* electrode common mode rises with the supply
-vcommon_ramp ecm 0 pwl(0 0 10u {vdd/2})
+venable en 0 pwl(0 0 50u 0 50.002u {vdd})
 vinp elp ecm 1.25m
 vinn eln ecm -1.25m
-relectp elp inp 10k
-relectn eln inn 10k
-cpadp inp 0 0.5p
-cpadn inn 0 0.5p
-ibias ibias 0 pwl(0 0 10u 1u)
-venable en 0 pwl(0 0 50u 0 50.002u {vdd})
-xdut inp inn outp outn clk en ibias vdd 0 channel_offset
-cloadp outp 0 1p
-cloadn outn 0 1p
+
+* a 3-sigma OTA offset placed in series with XP, which reset must store on Cin
+xbench elp eln inp inn clk ibias outp outn chopped_bench
+voffset xpg xp 6m
+xclock clk en biasok ph1 ph1b ph2 ph2b pn1 pn1b pn2 pn2b po1 po1b po2 po2b rst vdd 0 clock_gen
+xcore inp inn outp outn ph1 ph1b ph2 ph2b pn1 pn1b pn2 pn2b po1 po1b po2 po2b rst biasok ibias 0 0 0
++ xp xn xpg xn yp yn cmc cmc vdd 0 batchopexg_core
 
 .save v(outp) v(outn)
 

@@ -1,13 +1,13 @@
 * batchopexg tran_dc: 1 mV DC through the chopped channel
 .include spice/batchopexg.spice
-.include benches/channel_fixture.spice
+.include benches/fixture_chopped.spice
 
-* every transient starts from a 10 us supply ramp, the way the chip powers up,
-* so that reset sets the state
 vsupply vdd 0 pwl(0 0 10u {vdd})
 venable en 0 {vdd}
 vinp elp ecm 0.5m
 vinn eln ecm -0.5m
+xbench elp eln inp inn clk ibias outp outn chopped_bench
+xdut inp inn outp outn clk en ibias 0 0 0 vdd 0 batchopexg
 
 .save v(outp) v(outn) v(elp) v(eln) i(vsupply)
 

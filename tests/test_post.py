@@ -84,12 +84,37 @@ def test_stb_ota_takes_worst_dc_in_both_orders(tmp_path, capsys):
     frequency = np.logspace(2, 9, 141)
     loop = 1e5 / (1 + 1j * frequency / 20) / (1 + 1j * frequency / 100e6)
     write_table(tmp_path / "stb_ota.dat", {"frequency": frequency, "re": loop.real, "im": loop.imag})
+    (tmp_path / "run.log").write_text((CASES / "converged_op_run.log").read_text())
     for first, second in (("0.012", "-0.031"), ("-0.031", "0.012")):
-        (tmp_path / "stb_ota_op.txt").write_text(f"input_cm {first}\noutput_diff {second}\n")
+        (tmp_path / "stb_ota_op.txt").write_text(
+            f"input_cm {first}\noutput_diff {second}\nhold_p {first}E-9\nhold_n {second}E-9\n")
         code, out = run("stb_ota", tmp_path, capsys)
         assert code == 0
         assert "input_dc_mv = 31\n" in out
+        assert "hold_pa = 31\n" in out
         assert 88 < float(out.split("\n")[0].split("=")[1]) < 90
+
+
+def test_operating_point_from_transient_fallback_fails(tmp_path, capsys):
+    frequency = np.logspace(2, 9, 141)
+    loop = 1e5 / (1 + 1j * frequency / 20) / (1 + 1j * frequency / 100e6)
+    write_table(tmp_path / "stb_cmfb.dat", {"frequency": frequency, "re": loop.real, "im": loop.imag})
+    (tmp_path / "run.log").write_text((CASES / "converged_op_run.log").read_text())
+    assert run("stb_cmfb", tmp_path, capsys)[0] == 0
+    (tmp_path / "run.log").write_text((CASES / "transient_fallback_run.log").read_text())
+    assert run("stb_cmfb", tmp_path, capsys) == (1, "")
+    (tmp_path / "run.log").unlink()
+    assert run("stb_cmfb", tmp_path, capsys) == (1, "")
+
+
+def test_reset_current_takes_worst_electrode_in_both_orders(tmp_path, capsys):
+    t = np.linspace(0, 60e-6, 6001)
+    settling = 1e-6 * np.exp(-t / 1e-6)
+    for first, second in ((-0.25e-9, 0.4e-9), (0.4e-9, -0.25e-9)):
+        write_table(tmp_path / "reset_current.dat", {"time": t, "inp": settling + first, "inn": second - settling})
+        code, out = run("reset_current", tmp_path, capsys)
+        assert code == 0
+        assert float(out.split("=")[1]) == pytest.approx(0.4, rel=1e-3)
 
 
 def test_startup_settles_against_expected_level(tmp_path, capsys):

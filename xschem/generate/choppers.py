@@ -9,10 +9,10 @@ GENERATOR = "xschem/generate/choppers.py"
 XSCHEM = Path(__file__).resolve().parent.parent
 
 
-def switches(a, b, c, d, width, fingers, note_n, note_p):
-    """Four transmission gates: PH1 joins a-c and b-d, PH2 joins a-d and b-c."""
+def switches(a, b, c, d, width, fingers, note_n, note_p, gates=("PH1", "PH1", "PH2", "PH2")):
+    """Four transmission gates joining a-c, b-d, a-d and b-c, on the gates given in that order."""
     devices = []
-    for index, (left, right, gate) in enumerate([(a, c, "PH1"), (b, d, "PH1"), (a, d, "PH2"), (b, c, "PH2")], 1):
+    for index, (left, right, gate) in enumerate(zip((a, b, a, b), (c, d, d, c), gates), 1):
         devices.append(mos(f"MS{index}N", "nmos", left, gate, right, "VSS", width, "0.13u", fingers, note=note_n))
         devices.append(mos(f"MS{index}P", "pmos", left, gate + "B", right, "VDD", width, "0.13u", fingers, note=note_p))
     return devices
@@ -20,10 +20,13 @@ def switches(a, b, c, d, width, fingers, note_n, note_p):
 
 CHOPPER_IN_PORTS = [("INP", "in"), ("INN", "in"), ("AP", "out"), ("AN", "out"), ("XP", "io"), ("XN", "io"),
                     ("PH1", "in"), ("PH1B", "in"), ("PH2", "in"), ("PH2B", "in"),
+                    ("PN1", "in"), ("PN1B", "in"), ("PN2", "in"), ("PN2B", "in"),
                     ("INJP", "in"), ("INJN", "in"), ("VTEST", "in"), ("VDD", "io"), ("VSS", "io")]
+# the INN side has phases of its own, off in reset, so no DC path joins the electrodes
 CHOPPER_IN_DEVICES = switches("INP", "INN", "AP", "AN", "40u", 8,
                               "Ron <= 1.8k at ss_cold mid-rail together with the PMOS",
-                              "equal W, so its overlap feedthrough cancels the NMOS")
+                              "equal W, so its overlap feedthrough cancels the NMOS",
+                              gates=("PH1", "PN1", "PH2", "PN2"))
 
 # test injection: top plate on the OTA input, bottom plate switched
 for side, inject in (("P", "INJP"), ("N", "INJN")):

@@ -9,7 +9,7 @@ GENERATOR = "xschem/generate/clock_gen.py"
 XSCHEM = Path(__file__).resolve().parent.parent
 
 PORTS = [("CLK", "in"), ("EN", "in"), ("BIASOK", "in"), ("PH1", "out"), ("PH1B", "out"), ("PH2", "out"),
-         ("PH2B", "out"), ("PO1", "out"), ("PO1B", "out"), ("PO2", "out"), ("PO2B", "out"), ("RST", "out"),
+         ("PH2B", "out"), ("PN1", "out"), ("PN1B", "out"), ("PN2", "out"), ("PN2B", "out"), ("PO1", "out"), ("PO1B", "out"), ("PO2", "out"), ("PO2B", "out"), ("RST", "out"),
          ("VDD", "io"), ("VSS", "io")]
 
 # delay of both gaps
@@ -55,9 +55,9 @@ DEVICES += inverter("MDB", "clk_mid", "clk_late", "0.3u", "0.6u", note="squares 
 
 # non-overlapping phases, each one starts a delay after its clock edge
 DEVICES += nor2("MP1", "clk_bar", "clk_late", "phase1", "0.3u", "0.6u", note="phase1 while CLK and clk_late are high")
-DEVICES += inverter("MP1I", "phase1", "phase1_bar", "0.4u", "0.8u", note="fans out to 4 gates")
+DEVICES += inverter("MP1I", "phase1", "phase1_bar", "0.4u", "0.8u", note="fans out to 6 gates")
 DEVICES += nand2("MP2", "clk_bar", "clk_late", "phase2_bar", "0.4u", "0.4u", note="phase2 while CLK and clk_late are low")
-DEVICES += inverter("MP2I", "phase2_bar", "phase2", "0.4u", "0.8u", note="fans out to 4 gates")
+DEVICES += inverter("MP2I", "phase2_bar", "phase2", "0.4u", "0.8u", note="fans out to 6 gates")
 
 # output gates, reset overrides
 for k in (1, 2):
@@ -65,6 +65,10 @@ for k in (1, 2):
                      note="0.15p load, edge near 0.7 ns, stays high while RST")
     DEVICES += nor2(f"MHB{k}", f"phase{k}", "RST", f"PH{k}B", "0.6u", "2.6u",
                     note="0.15p load, edge near 0.7 ns, stays low while RST")
+    DEVICES += nor2(f"MN{k}", f"phase{k}_bar", "RST", f"PN{k}", "0.6u", "2.6u",
+                    note="INN side, same drive as PH, low while RST")
+    DEVICES += nand2(f"MNB{k}", f"phase{k}", "run", f"PN{k}B", "1u", "1.2u",
+                     note="same drive as PHB, high while RST")
     DEVICES += nor2(f"MO{k}", f"phase{k}_bar", "RST", f"PO{k}", "0.15u", "0.6u", note="40f load, low while RST")
     DEVICES += inverter(f"MOB{k}", f"PO{k}", f"PO{k}B", "0.15u", "0.3u", note="40f load")
 
@@ -94,16 +98,16 @@ DEVICES += [
     mos("MTFN", "nmos", "trigger_down", "release_bar", "VDD", "VSS", "0.3u", "0.13u", note="feedback, sets the hysteresis"),
 ]
 DEVICES += inverter("MRB", "release_bar", "release_again", "0.3u", "0.6u", note="buffers the trigger")
-DEVICES += inverter("MRS", "release_again", "RST", "0.6u", "1.2u", note="drives cap_network and 4 gates")
-DEVICES += inverter("MRI", "RST", "run", "0.4u", "0.8u", note="fans out to 2 gates")
+DEVICES += inverter("MRS", "release_again", "RST", "0.6u", "1.2u", note="drives cap_network and 14 gates")
+DEVICES += inverter("MRI", "RST", "run", "0.4u", "0.8u", note="fans out to 8 gates")
 
 # wire loads
 DEVICES += [wire_cap(f"CWC{i + 1}", net, "VSS", "5f", note="clock wiring")
             for i, net in enumerate(["clk_bar", "clk_late", "phase1", "phase1_bar", "phase2", "phase2_bar"])]
 DEVICES += [wire_cap(f"CW{i + 1}", net, "VSS", "30f", note="wiring to chopper_in")
-            for i, net in enumerate(["PH1", "PH1B", "PH2", "PH2B"])]
+            for i, net in enumerate(["PH1", "PH1B", "PH2", "PH2B", "PN1", "PN1B", "PN2", "PN2B"])]
 DEVICES += [wire_cap(f"CW{i + 5}", net, "VSS", "10f", note="wiring to chopper_out")
-            for i, net in enumerate(["PO1", "PO1B", "PO2", "PO2B"])]
+            for i, net in enumerate(["PO1", "PO1B", "PO2", "PO2B"], 4)]
 
 
 def schematic():

@@ -9,11 +9,11 @@ GENERATOR = "xschem/generate/ota_cmfb.py"
 XSCHEM = Path(__file__).resolve().parent.parent
 
 OTA_PORTS = [("XP", "in"), ("XN", "in"), ("YP", "out"), ("YN", "out"), ("CMC", "in"), ("IBIAS", "io"),
-         ("BN", "out"), ("PRB", "out"), ("BIASOK", "out"), ("VCM", "in"), ("VDD", "io"), ("VSS", "io")]
+         ("BN", "out"), ("PRB", "out"), ("PRB2", "out"), ("BIASOK", "out"), ("VCM", "in"), ("VDD", "io"), ("VSS", "io")]
 OTA_DEVICES = [
     # input pair, its cascodes and tail
-    mos("MN1", "nmos", "DA", "XP", "TAIL", "VSS", "12u", "0.4u", 6, note="input, 4.8 um2 gate, gm/ID 19 at ss_hot"),
-    mos("MN2", "nmos", "DB", "XN", "TAIL", "VSS", "12u", "0.4u", 6, note="input, 4.8 um2 gate, gm/ID 19 at ss_hot"),
+    mos("MN1", "nmos", "DA", "XP", "TAIL", "VSS", "24u", "0.4u", 12, note="input, 9.6 um2 gate: its flicker sets the floor at 50 kHz; 1.4 pA gate current at tt"),
+    mos("MN2", "nmos", "DB", "XN", "TAIL", "VSS", "24u", "0.4u", 12, note="input, 9.6 um2 gate, gm/ID near 20 at ss_hot"),
     mos("MN1C", "nmos", "FA", "VCG", "DA", "VSS", "8u", "0.5u", 4, note="input cascode, lifts the folding-node resistance"),
     mos("MN2C", "nmos", "FB", "VCG", "DB", "VSS", "8u", "0.5u", 4, note="input cascode"),
     mos("MNT", "nmos", "TAIL", "BN", "VSS", "VSS", "80u", "2u", 20, note="tail 20 uA, 20 units of MNB"),
@@ -22,8 +22,8 @@ OTA_DEVICES = [
     # folding sources
     mos("MP1", "pmos", "FA", "IBIAS", "VDD", "VDD", "108u", "3u", 12, note="fixed 12 uA, 12 units of MPB"),
     mos("MP2", "pmos", "FB", "IBIAS", "VDD", "VDD", "108u", "3u", 12, note="fixed 12 uA, 12 units of MPB"),
-    mos("MPC1", "pmos", "FA", "CMC", "VDD", "VDD", "6u", "0.5u", 2, note="common-mode part, 1.4 to 3.4 uA over corners"),
-    mos("MPC2", "pmos", "FB", "CMC", "VDD", "VDD", "6u", "0.5u", 2, note="common-mode part, 1.4 to 3.4 uA over corners"),
+    mos("MPC1", "pmos", "FA", "CMC", "VDD", "VDD", "24u", "2u", 4, note="common-mode part, 1.4 to 3.4 uA; long, so its flicker stays under 4 nV/rtHz at 50 kHz"),
+    mos("MPC2", "pmos", "FB", "CMC", "VDD", "VDD", "24u", "2u", 4, note="common-mode part, same W/L as before with 16 times the area"),
     # output branch
     mos("MP3", "pmos", "YN", "VBPC", "FA", "VDD", "12u", "1.5u", 2, note="PMOS cascode 4 uA, L for gain, W x L for the folding pole"),
     mos("MP4", "pmos", "YP", "VBPC", "FB", "VDD", "12u", "1.5u", 2, note="PMOS cascode 4 uA, L for gain, W x L for the folding pole"),
@@ -55,6 +55,8 @@ OTA_DEVICES = [
     mos("MNI2", "nmos", "BIASOK", "OKB", "VSS", "VSS", "0.3u", "0.13u", 1),
     # pseudo-resistor gate replica
     mos("MPR", "pmos", "PRB", "PRB", "VCM", "VDD", "0.3u", "2u", 1, m=400, note="400 copies of the pseudo-resistor at about 7 pA each"),
+    mos("MPR2", "pmos", "PRB2", "PRB2", "PRB", "PRB", "167u", "2u", 20,
+        note="gate bias of the cap_network leakers (0.2u x 6u), one VSG below PRB; body on its source, as theirs"),
     mos("MPRI", "pmos", "PRN", "IBIAS", "VDD", "VDD", "1.8u", "3u", 1, note="0.2 uA reference for the replica"),
     mos("MNRD", "nmos", "PRN", "PRN", "VSS", "VSS", "2.5u", "4u", 5, note="five 0.5u x 4u fingers, same cell as the stack"),
     # wire loads
@@ -65,7 +67,7 @@ OTA_DEVICES = [
 
 # replica sink: a series stack of 14 cells, 1/70 of the MNRD current
 for index in range(1, 15):
-    upper = "PRB" if index == 1 else "R%d" % (index - 1)
+    upper = "PRB2" if index == 1 else "R%d" % (index - 1)
     lower = "VSS" if index == 14 else "R%d" % index
     note = "series stack of 14 cells, 1/70 of the diode current" if index == 1 else ""
     OTA_DEVICES.append(mos("MNR%d" % index, "nmos", upper, "PRN", lower, "VSS", "0.5u", "4u", 1, note=note))
