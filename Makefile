@@ -8,7 +8,7 @@ CELLS := clock_gen chopper_in cap_network ota cmfb chopper_out lowpass
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout lvs-netlist sim check test clean
+.PHONY: all netlist layout layout-rules lvs-netlist sim check test clean
 
 all: netlist
 
@@ -34,6 +34,11 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS for $*"; tail -20 build/layout/$*.log; exit 1; }
 
+# LU.b and wide-metal spacing on every drawn cell
+layout-rules:
+	@test -n "$(wildcard build/layout/*.gds)" || { echo "no GDS in build/layout"; exit 1; }
+	python3 -m batchopexg.layout_rules $(wildcard build/layout/*.gds)
+
 clean:
 	rm -rf build spec
 
@@ -55,6 +60,8 @@ check:
 	  echo "== $$* took $$(( $$(date +%s) - start )) s"; return $$code; }; \
 	step $(MAKE) --no-print-directory netlist && \
 	step $(MAKE) --no-print-directory test && \
+	step $(MAKE) --no-print-directory layout && \
+	step $(MAKE) --no-print-directory layout-rules && \
 	for config in $(CONFIGS); do step signoff run $$config || exit $$?; done
 
 # netlists for LVS, without the estimated wire loads

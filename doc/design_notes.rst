@@ -2,8 +2,8 @@ Design notes
 ============
 
 Failures met while building the first channel, each with its cause and the fix.
-Every figure is from the schematic at the corner named. Figures of one block
-come from characterisation decks run beside the project while designing,
+Every circuit figure is from the schematic at the corner named. Figures of one
+block come from characterisation decks run beside the project while designing,
 which are not kept in it; figures of the whole channel come from
 ``signoff sim`` or ``signoff run`` on signoff/batchopexg.toml on 2026-12-25.
 
@@ -161,3 +161,22 @@ Halves of 1 um read 6.1 GOhm at ss_hot
 Sub-pA currents in characterisation
    With the default gmin and abstol the pseudo-resistor currents flipped sign.
    The characterisation decks use abstol and gmin of 1e-15.
+
+Layout rules
+------------
+
+Two wide lines that passed the kit's spacing rules
+   The kit's deck checks M1.e, Mn.e and Mn.f as a separation between a metal
+   layer and its wide part, with shielding on. When both lines are wide, each
+   line's wide copy lies on the line itself and shields the gap. Two 0.31 um
+   Metal1 lines 0.21 um apart over 2 um, and two 0.4 um Metal2 to Metal5 lines
+   0.23 um apart, pass there (the kit's run_drc.py with the metal1 and metaln
+   tables, run outside CI on the test layouts of tests/test_layout_rules.py).
+   A wide line beside a narrow one is flagged by both. batchopexg/layout_rules.py
+   runs the separation with shielding off, so it flags both kinds of gap.
+
+N+ area partly beyond 20 um
+   The kit's LU.b flags an N+ area only when none of it comes within 20 um of a
+   tie. We read the rule as the specification states it, so every part of the
+   area must lie within 20 um of a tie in a straight line. An N+ area reaching
+   from 18.5 um to 20.5 um from a tie passes the kit's LU.b and fails ours.

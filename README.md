@@ -42,9 +42,10 @@ The whole `.ci/run` took 2344 s (39 minutes) on 8 cores, over the 30 minutes aim
 | Command | What it does |
 |---|---|
 | `make sim` | the channel at tt with a 1 mV input: prints gain, offset and supply current |
-| `make check` | what CI runs: netlists, pytest, then `signoff run` on every configuration in signoff/ |
+| `make layout-rules` | LU.b and the wide-metal spacing rules on every GDS in build/layout, with the location of each violation |
+| `make check` | what CI runs: netlists, pytest, the drawn cells and their layout rules, then `signoff run` on every configuration in signoff/ |
 
-The project needs xschem, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest (requirements.txt), and `signoff`, the sign-off tool. `.ci/run` installs the Python packages and checks that the rest is present. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, signoff/pending, which also lists every part of the specification that is not built yet.
+The project needs xschem, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and KLayout's Python module (requirements.txt), and `signoff`, the sign-off tool. `.ci/run` installs the Python packages and checks that the rest is present. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, signoff/pending, which also lists every part of the specification that is not built yet.
 
 ## Layout of the tree
 
@@ -53,7 +54,7 @@ The project needs xschem, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Pyth
 | xschem/ | the seven leaf cells as xschem schematics; xschem/generate/ holds the scripts that type out the generated ones |
 | spice/batchopexg.spice | the channel, hand-written SPICE joining the leaf cells |
 | benches/ | plain ngspice decks, one for each bench of the specification |
-| batchopexg/ | the figures computed from the benches' waveforms (Fourier gain, settling, chopped noise floor, phase margin) |
+| batchopexg/ | the figures computed from the benches' waveforms (Fourier gain, settling, chopped noise floor, phase margin) and the layout rules script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest for the measurement code, its cases, and the planted faults |
 | doc/ | the design review table and the design notes |
