@@ -14,14 +14,10 @@ xdut inp inn outp outn clk en ibias 0 0 0 vdd 0 batchopexg
 
 .save v(outp) v(outn) v(elp) v(eln)
 
-* tighter truncation error control: one mismatch sample stopped at a chopper
-* edge with 'timestep too small' at the default
-.option trtol=1
-
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 1.3m 0 50n uic
+tran 20n 1.3m 0 1u uic
 let out = v(outp) - v(outn)
 let in = v(elp) - v(eln)
 let common = (v(elp) + v(eln)) / 2

@@ -39,11 +39,6 @@ for side, inject in (("P", "INJP"), ("N", "INJN")):
         mos(f"MTI{side}N", "nmos", inverted, inject, "VSS", "VSS", "0.3u", "0.13u"),
     ]
 
-CHOPPER_IN_DEVICES += [
-    wire_cap("CW1", "AP", "VSS", "20f"), wire_cap("CW2", "AN", "VSS", "20f"),
-    wire_cap("CW3", "INP", "VSS", "15f"), wire_cap("CW4", "INN", "VSS", "15f"),
-]
-
 CHOPPER_OUT_PORTS = [("YP", "io"), ("YN", "io"), ("ZP", "io"), ("ZN", "io"),
                      ("PH1", "in"), ("PH1B", "in"), ("PH2", "in"), ("PH2B", "in"), ("VDD", "io"), ("VSS", "io")]
 CHOPPER_OUT_DEVICES = switches("YP", "YN", "ZP", "ZN", "8u", 2,

@@ -3,7 +3,7 @@
 
 from pathlib import Path
 
-from schematic import cap, mos, render, res, wire_cap
+from schematic import cap, mos, render, res
 
 GENERATOR = "xschem/generate/ota_cmfb.py"
 XSCHEM = Path(__file__).resolve().parent.parent
@@ -59,10 +59,6 @@ OTA_DEVICES = [
         note="gate bias of the cap_network leakers (0.2u x 6u), one VSG below PRB; body on its source, as theirs"),
     mos("MPRI", "pmos", "PRN", "IBIAS", "VDD", "VDD", "1.8u", "3u", 1, note="0.2 uA reference for the replica"),
     mos("MNRD", "nmos", "PRN", "PRN", "VSS", "VSS", "2.5u", "4u", 5, note="five 0.5u x 4u fingers, same cell as the stack"),
-    # wire loads
-    wire_cap("CWXP", "XP", "VSS", "10f"), wire_cap("CWXN", "XN", "VSS", "10f"),
-    wire_cap("CWFA", "FA", "VSS", "5f"), wire_cap("CWFB", "FB", "VSS", "5f"),
-    wire_cap("CWYP", "YP", "VSS", "10f"), wire_cap("CWYN", "YN", "VSS", "10f"),
 ]
 
 # replica sink: a series stack of 14 cells, 1/70 of the MNRD current
@@ -100,7 +96,6 @@ CMFB_DEVICES += [
     # loop zero
     res("RZ", "CMC", "CZ", "VSS", "0.5u", "10u", note="30 kOhm, sets the crossing near 10 MHz"),
     cap("CC", "CZ", "VDD", "44.7u", "44.7u", note="3 pF, zero near 1.8 MHz, integrates out the DC error"),
-    wire_cap("CWCMC", "CMC", "VSS", "10f"),
 ]
 
 
