@@ -8,7 +8,7 @@ CELLS := clock_gen chopper_in cap_network ota cmfb chopper_out lowpass
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout layout-rules lvs-netlist sim check test clean
+.PHONY: all netlist layout layout-rules lvs-netlist sim check test clean crossings
 
 all: netlist
 
@@ -46,6 +46,14 @@ clean:
 sim: netlist
 	signoff sim signoff/batchopexg.toml tran_dc --corner tt
 	signoff sim signoff/batchopexg.toml tran_offset --corner tt --samples 0
+
+# runs outside CI, recorded in doc/crossings.rst; about 25 minutes on 8 cores
+crossings: netlist layout
+	signoff sim crossings/crossings.toml tran_dc stb_ota stb_cmfb startup --corner ff_hot_low,ss_cold_bcs,ff_cold_wcs \
+	  --samples 0 -j 4 --out build/crossings/corners > build/crossings.corners.log 2>&1 & \
+	signoff sim crossings/crossings.toml stb_ota overload common_mode fullscale_long \
+	  -j 4 --out build/crossings/cases > build/crossings.cases.log 2>&1 & \
+	wait; tail -n 40 build/crossings.corners.log build/crossings.cases.log
 
 # checks
 

@@ -17,7 +17,8 @@ NOMINAL_GAIN = 100.0
 
 # run lengths of the decks; a run that stopped early gives no figure
 STOP = {"tran_dc": 600e-6, "tran_dc_fullscale": 600e-6, "tran_gain": 2.3e-3, "tran_offset": 400e-6,
-        "cmrr": 1.3e-3, "psrr": 1.3e-3, "startup": 600e-6, "startup_offset": 600e-6, "reset_current": 60e-6}
+        "cmrr": 1.3e-3, "psrr": 1.3e-3, "startup": 600e-6, "startup_offset": 600e-6, "reset_current": 60e-6,
+        "overload": 1.5e-3, "common_mode": 2.3e-3, "fullscale_long": 20e-3}
 
 # what ngspice prints when its .op failed and it took the end of a short
 # transient instead; such a state is no operating point
@@ -29,6 +30,7 @@ STARTUP_TOLERANCE = 0.02
 STARTUP_GAIN_DB = (39.5, 40.5)
 STARTUP_EN_RISE = 50e-6
 STARTUP_RAMP_END = 10e-6
+OVERLOAD_END = 501e-6
 
 
 def tran_dc(folder, bench="tran_dc"):
@@ -98,6 +100,28 @@ def _check_operating_point(folder):
         raise measure.MeasureError(f"can't read {path}: {error}") from error
     if TRANSIENT_FALLBACK in log:
         raise measure.MeasureError(".op did not converge: ngspice fell back to a transient operating point")
+
+
+def overload(folder):
+    data = measure.read_table(os.path.join(folder, "overload.dat"), ["time", "out"])
+    return {"recovery_us": _settle(data["time"], data["out"], STOP["overload"], OVERLOAD_END, "overload")}
+
+
+def common_mode(folder):
+    data = measure.read_table(os.path.join(folder, "common_mode.dat"), ["time", "out", "in"])
+    t, stop = data["time"], STOP["common_mode"]
+    output = measure.average(t, data["out"], stop - 2e-3, stop)
+    inputs = measure.average(t, data["in"], stop - 2e-3, stop)
+    return {"gain_db": measure.signed_db(output / inputs)}
+
+
+def fullscale_long(folder):
+    data = measure.read_table(os.path.join(folder, "fullscale_long.dat"), ["time", "out", "input_cm"])
+    t, stop = data["time"], STOP["fullscale_long"]
+    output = measure.period_average(t, data["out"], stop, CHOP_PERIOD, 10)
+    level = [measure.period_average(t, data["input_cm"], end, CHOP_PERIOD, 10) for end in (stop - 5e-3, stop)]
+    return {"gain_db": measure.signed_db(output / STARTUP_INPUT), "input_cm_mv": level[1] * 1e3,
+            "input_cm_drift_mv_per_ms": (level[1] - level[0]) * 1e3 / 5}
 
 
 def _read_values(path, names):
@@ -180,6 +204,9 @@ BENCHES = {
     "startup": startup,
     "startup_offset": startup_offset,
     "reset_current": reset_current,
+    "overload": overload,
+    "common_mode": common_mode,
+    "fullscale_long": fullscale_long,
 }
 
 

@@ -161,3 +161,34 @@ def test_run_that_stopped_early_fails(tmp_path, capsys):
     code, out = run("tran_dc", tmp_path, capsys)
     assert code == 1
     assert out == ""
+
+
+def test_overload_recovery_from_the_end_of_the_step(tmp_path, capsys):
+    t = np.linspace(0, 1.5e-3, 30001)
+    out = np.where(t < 501e-6, 0.4, 0.25 + 0.15 * np.exp(-(t - 501e-6) / 40e-6))
+    write_table(tmp_path / "overload.dat", {"time": t, "out": out})
+    code, printed = run("overload", tmp_path, capsys)
+    assert code == 0
+    assert float(printed.split("=")[1]) == pytest.approx(40 * math.log(0.15 / 0.005), rel=0.01)
+
+
+def test_common_mode_gain_signed(tmp_path, capsys):
+    t = np.linspace(0, 2.3e-3, 23001)
+    for sign in (1, -1):
+        out = sign * 0.05 + 1e-3 * np.sin(2 * np.pi * 1e3 * t)
+        write_table(tmp_path / "common_mode.dat", {"time": t, "out": out, "in": np.full_like(t, 1e-3)})
+        code, printed = run("common_mode", tmp_path, capsys)
+        assert code == 0
+        assert float(printed.split("=")[1]) == pytest.approx(sign * 20 * math.log10(50), abs=1e-3)
+
+
+def test_fullscale_long_level_and_drift(tmp_path, capsys):
+    t = np.linspace(0, 20e-3, 40001)
+    input_cm = 2e-3 + 0.4 * t
+    write_table(tmp_path / "fullscale_long.dat", {"time": t, "out": np.full_like(t, 0.25), "input_cm": input_cm})
+    code, printed = run("fullscale_long", tmp_path, capsys)
+    assert code == 0
+    figures = dict(line.split(" = ") for line in printed.splitlines())
+    assert float(figures["gain_db"]) == pytest.approx(40, abs=1e-3)
+    assert float(figures["input_cm_mv"]) == pytest.approx(2 + 0.4 * (20 - 0.1), rel=1e-3)
+    assert float(figures["input_cm_drift_mv_per_ms"]) == pytest.approx(0.4, rel=1e-3)

@@ -1,0 +1,22 @@
+* batchopexg fullscale_long: 2.5 mV DC for 20 ms, to see where the OTA input common mode settles
+.include spice/batchopexg.spice
+.include benches/fixture_chopped.spice
+
+vsupply vdd 0 pwl(0 0 10u {vdd})
+venable en 0 {vdd}
+vinp elp ecm 1.25m
+vinn eln ecm -1.25m
+xbench elp eln inp inn clk ibias outp outn chopped_bench
+xdut inp inn outp outn clk en ibias 0 0 0 vdd 0 batchopexg
+
+.save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.xcore.vcm)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20n 20m 0 1u uic
+let out = v(outp) - v(outn)
+let input_cm = (v(xdut.xp) + v(xdut.xn)) / 2 - v(xdut.xcore.vcm)
+wrdata fullscale_long.dat out input_cm
+.endc
+.end
