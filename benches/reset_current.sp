@@ -15,7 +15,7 @@ xdut inp inn outp outn clk en ibias 0 0 0 vdd 0 batchopexg
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 60u 0 1u uic
+tran 20n 60u 0 100n uic
 let electrode_p = i(vinp)
 let electrode_n = i(vinn)
 wrdata reset_current.dat electrode_p electrode_n

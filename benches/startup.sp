@@ -20,7 +20,7 @@ xtied inp2 inn2 outp2 outn2 clk2 vdd ibias2 0 0 0 vdd 0 batchopexg
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 600u 0 1u uic
+tran 20n 600u 0 100n uic
 let case_late = v(outp1) - v(outn1)
 let case_tied = v(outp2) - v(outn2)
 wrdata startup.dat case_late case_tied

@@ -19,7 +19,7 @@ xcore inp inn outp outn ph1 ph1b ph2 ph2b pn1 pn1b pn2 pn2b po1 po1b po2 po2b rs
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 600u 0 1u uic
+tran 20n 600u 0 100n uic
 let late = v(outp) - v(outn)
 wrdata startup_offset.dat late
 .endc

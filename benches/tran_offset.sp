@@ -14,7 +14,7 @@ xdut inp inn outp outn clk en ibias 0 0 0 vdd 0 batchopexg
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 400u 0 1u uic
+tran 20n 400u 0 100n uic
 let out = v(outp) - v(outn)
 wrdata tran_offset.dat out
 .endc

@@ -144,3 +144,96 @@ Second review
      - The parity bit makes the number of ones in all eight bits even, start
        bit included. For example 'plus' with k = 0 is 1 01 0000 0.
      - the controller is not built yet; the rule is listed in signoff/pending
+
+Review of the first build
+-------------------------
+
+The first channel went to one more review, which worked through its netlists
+by reading (T1 to T5); T6 to T10 come from runs of that channel. The fixes
+are in the second channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - T1
+     - At ss_cold the leakers of the coupled gate G are so weak (0.6 fA at
+       10 mV against 4 fA of gate leakage from the Y-side device) that G rests
+       tens of mV above PRB, and a weak leaker starves the Y-side half.
+     - costs margin
+     - The leakers are two PMOS in series from G to PRB gated by PRB2, a new
+       bias one replica VSG below PRB made in the ota (MPR2). They carry
+       0.66 pA at 10 mV at ss_cold, 160 times the gate leakage, and are 4 to
+       19 GOhm over the corners, so G still follows Y within each half
+       period (block runs, schematic).
+     - input_dc at every corner and over 20 samples; input_dc over 20 samples
+       at ss_cold in doc/crossings.rst
+   * - T2
+     - Charge coupled from a phase line onto XP or XN and not matched on the
+       other side becomes offset, 50 uV for 0.35 fF.
+     - blocks the specification
+     - In the chopper_in layout the switches are mirrored pairs, Ctest sits
+       about 9 um from every phase and injection line behind a grounded
+       shield, and XP and XN leave as a symmetric pair that no phase line
+       crosses.
+     - offset, cmrr and psrr on the extracted core; the extracted couplings in
+       doc/design_notes.rst
+   * - T3
+     - The leaker pair sat in one well on PRB and conducted unlike in the two
+       directions, so G drifted under the square wave and after an overload.
+     - costs margin
+     - Both leakers have fixed gate (PRB2) and body (PRB), so their channel
+       conducts alike both ways. A well on G, as first planned, made the
+       operating point fail to converge (doc/design_notes.rst).
+     - gain_fullscale; the 20 ms full-scale run and the overload recovery in
+       doc/crossings.rst
+   * - T4
+     - CI took 39 minutes against 30.
+     - costs margin
+     - rshunt, which made Newton produce NaN at some bias points, is gone, and
+       the maximum time step went from 50 ns to 1 us. Each run's cost is
+       printed by .ci/run.
+     - the CI wall time printed by .ci/run
+   * - T5
+     - In reset both input phases were on, which joined the electrodes
+       (14.9 uA with 300 mV between them).
+     - costs margin
+     - clock_gen drives the INN-side switches from phases of their own (PN1,
+       PN2), off while RST is high, so INN is open in reset.
+     - project row electrode_reset (at most 0.1 uA, every corner)
+   * - T6
+     - The white floor estimate was 52.8 nV/rtHz at ss_hot, mostly flicker of
+       the input pair and of the CMC-controlled sources.
+     - costs margin
+     - The input pair doubled its width (9.6 um2 of gate each) and the
+       CMC-controlled sources went from 6 um x 0.5 um to 24 um x 2 um.
+     - noise_white at ss_hot
+   * - T7
+     - A failed .op fell back to a transient operating point, and the stb and
+       noise benches printed figures from it.
+     - blocks the check
+     - The post of stb_ota, stb_cmfb and noise fails on a fallback in the log.
+       The static benches hold the GOhm nodes at DC as reset does, so their
+       .op converges at every corner and sample.
+     - a test of the post with a log that shows the fallback; input_dc_mismatch
+   * - T8
+     - The plan took the pseudo-resistor droop as a first-order gain loss.
+     - minor
+     - It is second order, h^2/12; the model will carry it.
+     - model_gain, not built yet
+   * - T9
+     - Cin was one instance with m=104, so its units shared one mismatch draw.
+     - minor
+     - Cin is an instance array of 104 separate units per side.
+     - offset, cmrr and psrr over 20 samples
+   * - T10
+     - The noise bench left the low-pass out without saying so.
+     - minor
+     - The noise bench says that its estimate is referred from YP-YN and
+       leaves the low-pass out; the model will add it.
+     - noise_white (estimate); model, not built yet
