@@ -48,7 +48,10 @@ OTA_DEVICES = [
     mos("MPOK", "pmos", "OK0", "IBIAS", "VDD", "VDD", "9u", "3u", 1, note="1 uA share of IBIAS"),
     mos("MPOKC", "pmos", "OK1", "VBPC", "OK0", "VDD", "9u", "3u", 1, note="passes the share only once VBPC is set"),
     mos("MPOKD", "pmos", "OKS", "OKS", "OK1", "OK1", "1u", "1u", 1, note="drop, so that a low VDD reads as no bias"),
-    res("ROK", "OKS", "VSS", "VSS", "0.5u", "338u", note="1 MOhm reference"),
+    # ROK, 338 um as eight equal units in series, each short enough to be drawn straight
+    *[res("ROK%d" % index, "OKS" if index == 1 else "OKR%d" % (index - 1), "VSS" if index == 8 else "OKR%d" % index,
+          "VSS", "0.5u", "42.25u", note="1 MOhm reference, 8 x 42.25 um" if index == 1 else "")
+      for index in range(1, 9)],
     mos("MPI1", "pmos", "OKB", "OKS", "VDD", "VDD", "0.3u", "4u", 1, note="weak pull-up keeps the trip point low"),
     mos("MNI1", "nmos", "OKB", "OKS", "VSS", "VSS", "0.3u", "0.5u", 1),
     mos("MPI2", "pmos", "BIASOK", "OKB", "VDD", "VDD", "0.6u", "0.13u", 1, note="output inverter"),
