@@ -57,10 +57,10 @@ OTA_DEVICES = [
     mos("MPI2", "pmos", "BIASOK", "OKB", "VDD", "VDD", "0.6u", "0.13u", 1, note="output inverter"),
     mos("MNI2", "nmos", "BIASOK", "OKB", "VSS", "VSS", "0.3u", "0.13u", 1),
     # pseudo-resistor gate replica
-    mos("MPR", "pmos", "PRB", "PRB", "VCM", "VDD", "0.3u", "2u", 1, m=400, note="400 copies of the pseudo-resistor at about 7 pA each"),
-    mos("MPR2", "pmos", "PRB2", "PRB2", "PRB", "PRB", "167u", "2u", 20,
+    mos("MPR", "pmos", "PRB", "PRB", "VCM", "VDD", "0.3u", "2u", 1, m=50, note="50 copies of the pseudo-resistor at about 7 pA each; few, because every copy is a device to simulate"),
+    mos("MPR2", "pmos", "PRB2", "PRB2", "PRB", "PRB", "25.05u", "2u", 3,
         note="gate bias of the cap_network leakers (0.2u x 6u), one VSG below PRB; body on its source, as theirs"),
-    mos("MPRI", "pmos", "PRN", "IBIAS", "VDD", "VDD", "1.8u", "3u", 1, note="0.2 uA reference for the replica"),
+    mos("MPRI", "pmos", "PRN", "IBIAS", "VDD", "VDD", "0.3u", "4u", 1, note="25 nA reference for the replica"),
     mos("MNRD", "nmos", "PRN", "PRN", "VSS", "VSS", "2.5u", "4u", 5, note="five 0.5u x 4u fingers, same cell as the stack"),
 ]
 
