@@ -1,7 +1,9 @@
 The channel
 ===========
 
-The channel is seven leaf cells joined in spice/batchopexg.spice. The
+The channel is seven leaf cells joined in spice/batchopexg.spice: clock_gen,
+and batchopexg_core with the other six, whose OTA inputs, OTA outputs and
+common-mode control are ports so that a bench can open a loop. The
 electrodes reach chopper_in, which swaps INP and INN onto AP and AN at 50 kHz.
 Cin (104 units of 40 fF) couples the chopped input into the OTA's inputs XP
 and XN, and Cfb (one unit) closes the loop from each output back to the
@@ -16,7 +18,9 @@ must also carry the input pair's gate current. Its gate bias PRB is made in
 the ota by 400 copies of the device, diode-connected from VCM and fed about
 7 pA each, so one device is 2 to 5 GOhm at every corner. Each pseudo-resistor
 is two halves in series. The half on the Y side has its gate coupled to Y by
-one unit capacitor, so it keeps its resistance while the output swings.
+one unit capacitor, so it keeps its resistance while the output swings. That
+gate is held near PRB by two PMOS in series, gated by PRB2, a second replica
+level one VSG below PRB, so they stay 4 to 18 GOhm at every corner.
 
 Reset and start-up
 ------------------
@@ -26,8 +30,9 @@ charges a 2.4 pF MIM capacitor through a stack of 16 long PMOS, and a Schmitt
 trigger drops RST when it crosses the upper threshold, about 40 us later at tt, so that the supply, the
 bias and the OTA inputs have settled before the loop opens. While RST is high
 the reset switches short each Cfb, so the OTA sits as a unity-gain buffer at
-VOCM, both phases of chopper_in are on, so AP and AN sit together at the
-input common mode, and chopper_out is off, so the OTA's offset is stored on
+VOCM, the INP-side switches of chopper_in are both on, so AP and AN sit
+together at INP while INN is left open and no DC current flows between the
+electrodes, and chopper_out is off, so the OTA's offset is stored on
 Cin instead of being shorted out. BIASOK goes high once IBIAS flows through
 the ota's bias branch.
 
@@ -43,7 +48,7 @@ Ports
      - Function
    * - INP, INN
      - in
-     - 0.2 V to VDD - 0.2 V
+     - 0.2 V to VDD - 0.2 V, of which at most 100 mV peak faster than 1 Hz
      - electrode inputs
    * - OUTP, OUTN
      - out
@@ -98,10 +103,28 @@ Changes to the planned leaf ports
    * - ota
      - input VCM added
      - as above
+   * - ota, cap_network
+     - PRB2 added (ota output, cap_network input)
+     - the leakers of the coupled gates take their gate bias from a replica,
+       so that they keep their resistance over the corners
 
 The estimated wire loads in each schematic are capacitors marked
 ``lvs_ignore=open``. ``make lvs-netlist`` writes the netlists without them
 into build/xschem/lvs/.
+
+Input common mode
+-----------------
+
+A common-mode change at the electrodes that is faster than the
+pseudo-resistors (about 1 Hz) reaches XP and XN through Cin at
+Cin / (Cin + Cfb + Ctest + Cp), about 95%. At ss_cold the operating point
+(stb_ota, schematic) has XP at 0.596 V and the tail at 0.202 V, and the tail
+device needs about 0.1 V, so XP may fall by 0.1 V before the pair runs out of
+headroom. Upward, the input cascodes ride on the tail and leave over 0.5 V.
+The electrodes' moving common mode is therefore specified at 100 mV peak
+about its DC level; slower changes are absorbed by the pseudo-resistors.
+The common_mode run outside CI (doc/crossings.rst) applies a 1 kHz sine of
+that amplitude at ss_cold.
 
 Device models
 -------------
@@ -109,8 +132,9 @@ Device models
 Two facts about the kit's models were checked in block runs on the schematic
 (characterisation decks run while designing, not kept in the project),
 because the figures depend on them. The cap_cmim units draw mismatch in the mismatch
-libraries (a two-seed run at tt gave Cin of 4254.4 and 4257.6 fF on one side),
-but the m copies of Cin share one draw, so the mismatch runs overstate Cin's
-mismatch by about ten times. The rppd resistors do make noise: the low-pass
+libraries (a two-seed run at tt gave Cin of 4254.4 and 4257.6 fF on one side).
+Cin is an instance array of 104 separate units, each its own instance of the
+kit's subcircuit with its own agauss draw; m copies would share one draw.
+The rppd resistors do make noise: the low-pass
 alone gave 222.6 nV/rtHz at its output at 1 kHz against 225.7 expected from
 4kT times its two legs.

@@ -162,6 +162,98 @@ Sub-pA currents in characterisation
    With the default gmin and abstol the pseudo-resistor currents flipped sign.
    The characterisation decks use abstol and gmin of 1e-15.
 
+Second channel: the schematic closed
+------------------------------------
+
+Figures of this section come from characterisation decks run beside the
+project (not kept) or from ``signoff sim`` on signoff/batchopexg.toml on
+2026-12-25, all on the schematic, as named.
+
+rshunt made Newton produce NaN
+   The first channel put 1e13 Ohm from every node to ground (rshunt). With it,
+   a lone NAND and one long PMOS from clock_gen gave NaN at every node in
+   plain Newton, while 1e12, 1e14 or no rshunt converged. The kit's PSP and
+   r3_cmc models come in through OSDI with no voltage limiting, so one bad
+   Newton step can overflow. rshunt is gone from every configuration.
+
+Operating points of the static benches
+   With the pseudo-resistors alone holding XP, XN and the coupled gates, .op
+   failed at most corners and samples: plain Newton overflowed, and gmin and
+   source stepping both pass through states where the PMOS pseudo-resistors
+   are cut off and XP sits near 0 V, from which they do not return. No option
+   that we tried (rshunt, gshunt, pivrel, pivtol, gminsteps, srcsteps, itl1,
+   abstol, KLU) fixed it for every case, and a .dc continuation from the reset
+   state fell into the same fallback. The static benches now hold each OTA
+   input to the opposite output, and each coupled gate to PRB, through 1 mS
+   behind 1 GH. At DC this is what the reset switches do, so the operating
+   point is the state that reset leaves; above 1 Hz the holds are open, so the
+   loop gain and noise are those of the running loop. .op now converges at all
+   four corners and in all 20 samples at tt and at ss_cold, and the post of
+   each static bench fails on a transient fallback in its log. The DC current
+   that the holds carry is printed as stb_ota.hold_pa (1.8 pA at tt, sample 3),
+   the part of the input gate current that the pseudo-resistors must take
+   over in the running chip.
+
+Leakers of the coupled gate
+   The minimum leaker pair carried 0.6 fA at 10 mV at ss_cold against 4 fA of
+   gate leakage from the Y-side device, while at ff_cold it carried 1.3 pA, so
+   a pair sized for ss_cold would drain the gate within one half period at the
+   fast corners (subthreshold current at VGS = 0 spreads about 2000 to 1 over
+   the corners). The leakers are now biased from a replica: MPR2 in the ota
+   takes the replica current one VSG below PRB into PRB2, and two 0.2 um x
+   6 um PMOS in series from G to PRB are gated by PRB2. They give 4 to 18 GOhm
+   over the corners and 0.68 pA at 10 mV at ss_cold, 170 times the gate
+   leakage (block runs with both bodies on PRB). Their bodies first sat on their outer ends (a well on G); that
+   made .op fail to converge in the channel core with every option tried, so
+   both bodies sit on PRB. Gate and body are fixed, so the channel still
+   conducts alike both ways. At ss_cold the replica's sink stack runs with
+   PRB2 at about 0.05 V and leaves its saturation, which moves PRB by 6 to
+   10 mV; the leakers only need to be strong enough there.
+
+Input pair and folding sources for the noise floor
+   Output noise of the ota at 50 kHz at ss_hot in the unity-gain reset state
+   (characterisation deck, schematic), which equals its input-referred noise:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device (each of the pair)
+        - Before, nV/rtHz
+        - After, nV/rtHz
+      * - MN1, MN2 input pair (flicker part)
+        - 31.4 (30.3)
+        - 21.8 (20.4)
+      * - MPC1, MPC2 CMC-controlled sources (flicker part)
+        - 15.8 (14.8)
+        - under 7, not among the largest
+      * - MP1, MP2 fixed folding sources
+        - 13.7
+        - 11.9
+
+   The input pair went from 12 um to 24 um (9.6 um2 of gate each) and the
+   CMC-controlled sources from 6 um x 0.5 um to 24 um x 2 um. The white floor
+   estimate at ss_hot fell from 52.8 to 37.1 nV/rtHz (noise bench, signoff
+   sim at ss_hot). The larger pair draws about 1.4 pA of gate current at tt.
+
+Electrode current in reset
+   With both input phases on in reset the electrodes were joined through two
+   switches, 14.9 uA with 300 mV between them. The INN-side switches now have
+   phases of their own, off in reset. The reset_current bench reads 0.17 to
+   0.83 nA over the four corners.
+
+Timestep too small at node inp
+   Without rshunt, a maximum step of 1 us ran tran_dc at tt in 41 s against
+   63 s at 50 ns, with the same gain to 0.001 dB, but at ss_cold_bcs and
+   ff_hot_low (crossing corners) tran_dc, startup, overload, common_mode and
+   fullscale_long stopped with "timestep too small, trouble with node inp",
+   at a chopper edge or at the release of reset. 200 ns still stopped at
+   ss_cold_bcs near 70 us; 100 ns and 10 ns passed. With reltol 1e-3 tran_dc
+   stopped the same way at tt. The cause inside the models is not found; a
+   likely one is the missing voltage limiting above, where one large step is
+   accepted with a state that no smaller step can continue from. Every
+   transient keeps reltol 1e-4 and a 100 ns maximum step, and the cmrr bench
+   no longer needs trtol.
+
 Layout rules
 ------------
 

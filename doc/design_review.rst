@@ -168,8 +168,8 @@ are in the second channel.
      - costs margin
      - The leakers are two PMOS in series from G to PRB gated by PRB2, a new
        bias one replica VSG below PRB made in the ota (MPR2). They carry
-       0.66 pA at 10 mV at ss_cold, 160 times the gate leakage, and are 4 to
-       19 GOhm over the corners, so G still follows Y within each half
+       0.68 pA at 10 mV at ss_cold, 170 times the gate leakage, and are 4 to
+       18 GOhm over the corners, so G still follows Y within each half
        period (block runs, schematic).
      - input_dc at every corner and over 20 samples; input_dc over 20 samples
        at ss_cold in doc/crossings.rst

@@ -74,7 +74,7 @@ C {lab_pin.sym} 400 320 0 0 {name=l35 lab=YN}
 C {lab_pin.sym} 400 380 0 0 {name=l36 lab=VSS}
 T {gate coupling: one unit, top plate on the gate node} 1500 -300 0 0 0.3 0.3 {}
 T {gate set to PRB in reset while Y sits at VOCM. Minimum size keeps the release step on the gate at 2 to 3 mV} 1800 -300 0 0 0.2 0.2 {}
-T {gate leakers: two PMOS in series from the gate node to PRB, gated by PRB2 (one replica VSG below PRB, from the ota), both with their body on PRB. Gate and body are fixed, so the channel conducts alike both ways,; only the drain junction on the gate node is forward biased, and only while the gate sits above PRB. A well on the gate node instead made the operating point fail to converge. 4 to 19 GOhm over the corners, 0.2 to 1 ms with the gate node, and at ss_cold 0.66 pA at 10 mV, 160 times the Y-side device's gate leakage. Small in area, because the channel-to-body capacitance on the gate node takes away from its coupling to Y} 2100 -300 0 0 0.2 0.2 {}
+T {gate leakers: two PMOS in series from the gate node to PRB, gated by PRB2 (one replica VSG below PRB, from the ota), both with their body on PRB. Gate and body are fixed, so the channel conducts alike both ways,; only the drain junction on the gate node is forward biased, and only while the gate sits above PRB. A well on the gate node instead made the operating point fail to converge. 4 to 18 GOhm over the corners, 0.2 to 0.9 ms with the gate node, and at ss_cold 0.68 pA at 10 mV, 170 times the Y-side device's gate leakage. Small in area, because the channel-to-body capacitance on the gate node takes away from its coupling to Y} 2100 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -100 0 0 {name=M5 l=0.75u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -130 0 1 {name=l37 lab=YN}
 C {lab_pin.sym} 1320 -70 0 1 {name=l38 lab=MIDN}
