@@ -142,30 +142,39 @@ box values [format %.3fum [expr {$rok_x - 4.24}]] [format %.3fum [expr {$rok_y -
 magic::gencell sg13g2::rhigh ROK w 0.5 l 42.25 nx 8 guard 1 bar 0 vias 0
 
 # PRB replica
-# MPR2 has an n-well of its own on PRB, at least 1.8 um from the VDD wells, and MPR is 400 fingers in 20 rows.
-set replica_x 61.31
-set y_mpr2 61.515
-set y_mpr 41.60
-mos pmos MPR2 $replica_x $y_mpr2 8.35 2 20
-box values [format %.3fum [expr {$replica_x - 24.31}]] [format %.3fum [expr {$y_mpr - 12.33}]] \
-    [format %.3fum [expr {$replica_x - 24.31}]] [format %.3fum [expr {$y_mpr - 12.33}]]
-magic::gencell sg13g2::sg13_lv_pmos MPR {*}$mos_options w 0.3 l 2 nf 20 m 20
-mos pmos MPRI 39.20 26.88 1.8 3 1
+# MPR is 50 fingers in 10 rows of 5, narrow enough for the VDD well beside the PMOS cascodes.
+# MPR2 has an n-well of its own on PRB, at least 1.8 um from the VDD wells.
+set mpr_x 22.19
+set mpr_y 39.03
+box values [format %.3fum [expr {$mpr_x - 6.46}]] [format %.3fum [expr {$mpr_y - 6.23}]] \
+    [format %.3fum [expr {$mpr_x - 6.46}]] [format %.3fum [expr {$mpr_y - 6.23}]]
+magic::gencell sg13g2::sg13_lv_pmos MPR {*}$mos_options w 0.3 l 2 nf 5 m 10
+set mpr2_x 22.86
+set mpr2_y 5.065
+mos pmos MPR2 $mpr2_x $mpr2_y 8.35 2 3
+set prn_x 31.96
+set mpri_x [expr {$prn_x - 2.19}]
+set mpri_y 54.54
+mos pmos MPRI $mpri_x $mpri_y 0.3 4 1
 
 # replica sink
-# MNR1 to MNR14 are fingers on shared diffusion, seven a row, so each inner strip is a node of the stack.
-set y_stack_a 23.06
-set y_stack_b 21.38
-set y_mnrd 18.70
-mos nmos MNR_a 52.84 $y_stack_a 0.5 4 7
-mos nmos MNR_b 52.84 $y_stack_b 0.5 4 7
-mos nmos MNRD 48.46 $y_mnrd 0.5 4 5
+# MNR1 to MNR14 are fingers on shared diffusion, seven a column, so each inner strip is a node of the stack.
+# The columns stand upright to fit between the core and its right edge.
+set column_a 28.94
+set column_b 30.62
+set column_d 33.30
+set y_column 15.84
+set y_mnrd 11.46
+foreach name {MNR_a MNR_b MNRD} x [list $column_a $column_b $column_d] nf {7 7 5} {
+    box values [format %.3fum [expr {$x - 0.84}]] 0um [format %.3fum [expr {$x - 0.84}]] 0um
+    magic::gencell sg13g2::sg13_lv_nmos $name {*}$mos_options w 0.5 l 4 nf $nf
+    clockwise 90
+}
 
 # n-wells of the VDD devices
 rect nwell -30.05 45.46 34.45 66.74
 rect nwell -15.27 32.10 15.27 45.46
 rect nwell -24.66 34.65 -15.27 37.35
-rect nwell 36.54 24.93 86.08 54.39
 
 # pair drains, sources and gates
 # DA and DB swap lines between the rows as the units do, and XP and XN each take one bar line a row.
@@ -521,85 +530,82 @@ set x [expr {$rok_x + 3.43}]
 via 1 $x $rok_top 0.46 0.3
 vertical m2 $x $rok_top 41.28
 
-# MPR2 diode and PRB source line
-for {set k 0} {$k <= 20} {incr k} {
-    set x [strip $replica_x 2 20 $k]
-    if {$k % 2} {
-        via 1 $x $y_mpr2
-    } else {
-        rect m1 [expr {$x - 0.13}] [expr {$y_mpr2 + 4.0}] [expr {$x + 0.13}] [expr {$y_mpr2 + 4.475}]
-    }
-}
-horizontal m2 37.0 85.62 $y_mpr2
-via 1 37.0 $y_mpr2
-via 1 85.62 $y_mpr2
-
-# MPR drain columns and VCM lines
-set rows 20
-set row0 [expr {$y_mpr - 11.59}]
+# MPR PRB columns and VCM rows
+# Each PRB strip column also runs over the gate bars, because the gate is PRB too.
+set rows 10
+set row0 [expr {$mpr_y - 5.49}]
 set row_last [expr {$row0 + 1.22 * ($rows - 1)}]
-for {set k 0} {$k <= 20} {incr k 2} {
-    set x [strip $replica_x 2 20 $k]
+foreach k {0 2 4} {
+    set x [strip $mpr_x 2 5 $k]
     rect m1 [expr {$x - 0.13}] [expr {$row0 - 0.45}] [expr {$x + 0.13}] [expr {$row_last + 0.45}]
 }
 for {set row 0} {$row < $rows} {incr row} {
     set y [expr {$row0 + 1.22 * $row}]
-    for {set k 1} {$k < 20} {incr k 2} {
-        via 1 [strip $replica_x 2 20 $k] $y 0.42 0.22
+    foreach k {1 3 5} {
+        via 1 [strip $mpr_x 2 5 $k] $y 0.42 0.22
     }
-    horizontal m2 [strip $replica_x 2 20 1] [strip $replica_x 2 20 19] $y
+    horizontal m2 [strip $mpr_x 2 5 1] [strip $mpr_x 2 5 5] $y
 }
-set vcm_x [strip $replica_x 2 20 1]
+set vcm_x [strip $mpr_x 2 5 1]
 vertical m2 $vcm_x $row0 $row_last
 
-# PRB up to MPR2
-set prb_x [strip $replica_x 2 20 0]
-stack $prb_x [expr {$row_last + 0.37}] 0.3 0.21
-vertical m3 $prb_x [expr {$row_last + 0.37}] $y_mpr2
-via 2 $prb_x $y_mpr2
-
-# PRB2 down to the stack
-set y_prb2 [expr {$y_mpr2 - 4.395}]
-bar_via 38.5 $y_prb2
-horizontal m2 36.4 38.5 $y_prb2
-via 2 36.4 $y_prb2
-vertical m3 36.4 $y_stack_a $y_prb2
-via 2 36.4 $y_stack_a
-horizontal m2 36.4 37.51 $y_stack_a
-via 1 37.51 $y_stack_a
-
-# stack, row A out and row B back
-via 1 68.17 $y_stack_a
-via 1 68.17 $y_stack_b
-vertical m2 68.17 $y_stack_b $y_stack_a
-rect m1 36.95 [expr {$y_stack_b - 0.18}] 37.51 [expr {$y_stack_b + 0.18}]
-
-# PRN
-via 1 37.51 26.88
-horizontal m2 37.51 39.7 26.88
-via 2 39.7 26.88
-vertical m3 39.7 [expr {$y_mnrd + 0.47}] 26.88
-bar_via 39.7 [expr {$y_stack_a - 0.47}]
-bar_via 39.7 [expr {$y_stack_b + 0.47}]
-vertical m2 39.7 [expr {$y_stack_b + 0.47}] [expr {$y_stack_a - 0.47}]
-via 2 39.7 [expr {($y_stack_a + $y_stack_b) / 2}]
-stack 39.7 [expr {$y_mnrd + 0.47}] 0.3 0.21
-foreach x {37.51 46.27 55.03} {
-    rect m1 [expr {$x - 0.13}] [expr {$y_mnrd + 0.18}] [expr {$x + 0.13}] [expr {$y_mnrd + 0.55}]
+# MPR2 diode and PRB source line
+foreach k {0 2} {
+    set x [strip $mpr2_x 2 3 $k]
+    rect m1 [expr {$x - 0.13}] [expr {$mpr2_y + 4.0}] [expr {$x + 0.13}] [expr {$mpr2_y + 4.475}]
 }
-foreach x {41.89 50.65 59.41 59.92} {
-    via 1 $x $y_mnrd
+foreach k {1 3} {
+    via 1 [strip $mpr2_x 2 3 $k] $mpr2_y
 }
-horizontal m2 41.89 59.92 $y_mnrd
+set prb_x [strip $mpr_x 2 5 0]
+horizontal m2 $prb_x [expr {$mpr2_x + 4.08}] $mpr2_y
+via 1 [expr {$mpr2_x - 4.08}] $mpr2_y
+via 1 [expr {$mpr2_x + 4.08}] $mpr2_y
+
+# PRB down to MPR2
+stack $prb_x [expr {$row0 - 0.37}] 0.3 0.21
+vertical m3 $prb_x [expr {$row0 - 0.37}] $mpr2_y
+via 2 $prb_x $mpr2_y
+
+# PRB2 to the foot of column A
+set y_foot [strip $y_column 4 7 0]
+set y_head [strip $y_column 4 7 7]
+bar_via [expr {$mpr2_x + 2.38}] [expr {$mpr2_y - 4.395}]
+horizontal m2 [expr {$mpr2_x + 2.38}] $column_a $y_foot
+via 1 $column_a $y_foot
+
+# stack, column A up and column B down
+via 1 $column_a $y_head
+via 1 $column_b $y_head
+horizontal m2 $column_a $column_b $y_head
+rect m1 [expr {$column_b - 0.18}] -0.05 [expr {$column_b + 0.18}] $y_foot
+
+# PRN from MPRI to the stack gates and MNRD
+# The gate bars of the columns are vertical, so their vias get narrow pads.
+set y_prn [expr {([strip $y_column 4 7 4] + [strip $y_column 4 7 5]) / 2}]
+foreach x [list [expr {$column_a + 0.47}] [expr {$column_b - 0.47}] [expr {$column_d - 0.47}]] {
+    via 1 $x $y_prn 0.21 0.3
+}
+rect m2 [expr {$column_a + 0.365}] [expr {$y_prn - 0.15}] [expr {$column_d - 0.365}] [expr {$y_prn + 0.15}]
+via 2 $prn_x $y_prn
+vertical m3 $prn_x $y_prn $mpri_y
+stack $prn_x $mpri_y 0.42 0.22
+
+# MNRD diode and sources
+foreach k {0 2 4} {
+    set y [strip $y_mnrd 4 5 $k]
+    rect m1 [expr {$column_d - 0.55}] [expr {$y - 0.13}] [expr {$column_d - 0.18}] [expr {$y + 0.13}]
+}
+foreach k {1 3 5} {
+    via 1 $column_d [strip $y_mnrd 4 5 $k]
+}
+vertical m2 $column_d 0 [strip $y_mnrd 4 5 5]
+bar_via $column_d 0
 
 # IBIAS to MPRI
-horizontal m2 30.10 35.8 $y_ibias
-via 2 35.8 $y_ibias
-vertical m3 35.8 $y_ibias 28.0
-via 2 35.8 28.0
-horizontal m2 35.8 39.2 28.0
-bar_via 39.2 28.0
-rect m1 40.89 26.68 41.45 27.08
+bar_via [expr {$mpri_x - 0.27}] [expr {$mpri_y + 0.37}]
+vertical m2 [expr {$mpri_x - 0.27}] [expr {$mpri_y + 0.37}] $y_ibias
+rect m1 [expr {$mpri_x - 2.75}] [expr {$mpri_y - 0.08}] [expr {$mpri_x - 2.19}] [expr {$mpri_y + 0.08}]
 
 # VDD straps
 foreach x {-12.0 12.0} {
@@ -608,23 +614,19 @@ foreach x {-12.0 12.0} {
 foreach x {-5.5 0.8 5.5 9.5} top {1.34 2.09 1.34 0.89} {
     rect m1 [expr {$x - 0.25}] [expr {$y_boost + $top}] [expr {$x + 0.25}] [expr {$y_fold - 3.59}]
 }
-rect m1 40.50 28.37 41.00 29.27
+rect m1 16.75 45.20 17.25 45.95
+rect m1 30.75 55.20 31.25 56.15
 rect m1 -17.00 36.81 -16.60 38.30
 rect m1 -17.00 37.90 -14.81 38.30
 rect m1 -18.80 36.50 -18.065 36.70
 
-# VDD line to MPR
+# VDD line
 set y_vdd_top 67.0
-horizontal m2 -10.0 87.0 $y_vdd_top
+horizontal m2 -10.0 33.0 $y_vdd_top
 foreach x {-10.0 10.0 33.0} {
     bar_via $x [expr {$y_source_a + 5.09}]
     vertical m2 $x [expr {$y_source_a + 5.09}] $y_vdd_top
 }
-via 2 87.0 $y_vdd_top
-vertical m3 87.0 45.0 $y_vdd_top
-via 2 87.0 45.0
-horizontal m2 85.62 87.0 45.0
-via 1 85.62 45.0
 
 # VSS straps
 foreach x {-3.0 3.0} {
@@ -637,15 +639,14 @@ foreach x {-6.0 6.0} {
 foreach x {-11.2 -4.5 4.5 11.2} bottom {1.59 1.09 1.09 1.59} {
     rect m1 [expr {$x - 0.25}] [expr {$y_sink + 2.59}] [expr {$x + 0.25}] [expr {$y_cascode - $bottom}]
 }
-rect m1 44.75 [expr {$y_mnrd + 0.84}] 45.25 [expr {$y_stack_b - 0.84}]
+rect m1 [expr {$column_b + 0.84}] 2.0 [expr {$column_d - 0.84}] 2.5
 rect m1 -16.535 29.30 -11.89 29.70
 rect m1 -20.05 29.90 -18.065 30.10
 rect m1 -26.52 29.30 -21.95 29.70
 
-# VSS line to MNRD
-horizontal m2 12.41 40.0 [expr {$y_tail_a - 0.8}]
-vertical m2 40.0 [expr {$y_tail_a - 0.8}] [expr {$y_mnrd - 0.84}]
-bar_via 40.0 [expr {$y_mnrd - 0.84}]
+# VSS line to the stack
+horizontal m2 12.41 [expr {$column_a - 0.84}] [expr {$y_tail_a - 0.8}]
+via 1 [expr {$column_a - 0.84}] [expr {$y_tail_a - 0.8}] 0.21 0.3
 
 # ports
 pin XP m3 -7.2 [expr {$y_upper + $pair_bar}]
@@ -655,11 +656,11 @@ pin YN m3 -10.54 34.0
 pin CMC m2 0 $y_cmc
 pin IBIAS m2 -24.0 $y_ibias
 pin BN m3 21.30 40.0
-pin PRB m3 $prb_x 55.0
-pin PRB2 m3 36.4 40.0
+pin PRB m3 $prb_x 20.0
+pin PRB2 m2 27.5 $y_foot
 pin BIASOK m2 -17.005 33.0
-pin VCM m2 $vcm_x 40.0
-pin VDD m2 50.0 $y_vdd_top
+pin VCM m2 $vcm_x $mpr_y
+pin VDD m2 20.0 $y_vdd_top
 pin VSS m1 -12.41 $y_tail_a
 
 gds write ota_magic.gds
