@@ -254,6 +254,61 @@ Timestep too small at node inp
    transient keeps reltol 1e-4 and a 100 ns maximum step, and the cmrr bench
    no longer needs trtol.
 
+The drawn core
+--------------
+
+ota, cmfb and chopper_in are Magic scripts in layout/. The figures below are
+from ``signoff run signoff/core.toml`` and ``signoff extract`` on 2026-12-25.
+
+Bent rhigh
+   Magic's generator draws a bent rhigh that fails DRC (pSD.n, Sal.e, Rppd.a,
+   b and e) and opens its second end. Every rhigh is drawn straight: RA and RB
+   in cmfb at 135 um, which sets the cell's height, and ROK in the ota split
+   into eight units of 42.25 um in series (the kit's formula then reads 0.2%
+   more, from the eight end terms).
+
+rhigh without nSD and EXTBlock
+   Magic writes rhigh without the nSD (7/0) and EXTBlock (111/0) layers, and
+   the kit's deck then reads the body as rppd. The cmfb and ota scripts write
+   the GDS through a short KLayout step that adds both layers over each
+   rhigh body and its heads, so make layout needs the klayout program.
+
+cap_cmim over 30 um
+   The kit's parameter check stops magic::gencell at 30 um, so CC (44.7 um)
+   is drawn with sg13g2::cap_cmim_draw into a cell of its own.
+
+Small metal areas and notches
+   Bare contact pads fail M1.d (0.09 um2) and via1-via2 stacks fail M2.d until
+   each gets its own pad. A 2 um Metal1 stub on a guard ring made the ring's
+   edge wide, so it needed 0.22 um to a gate bar 0.21 um away; rings are tied
+   through narrow extensions of their side edges. Devices 0.3 um wide have
+   contact pads of 0.26 um x 0.16 um and need via pads of 0.42 um x 0.22 um,
+   offset sideways from the gate bars.
+
+Wells
+   n-wells on different nets need 1.8 um (NW.b1), which matters for MPR2 on
+   PRB, and VDD devices of unequal height leave gaps under 0.62 um (NW.b), so
+   each VDD group sits in one painted n-well.
+
+400 replica fingers made every bench four times slower
+   Magic extracts each finger as a device, and the first ota layout gave 571
+   PSP instances, 400 of them MPR. tran_dc at tt reached 545 us in 203 s on
+   the extracted core against about 50 s on the schematic; with MPR merged
+   into one instance for a test, 300 us took 53 s instead of 146 s. The
+   replica is now 50 copies fed 25 nA (MPRI 0.3 um x 4 um) with MPR2 scaled to
+   3 fingers, the same current density as before, and the ota extracts to
+   204 devices.
+
+Phase-line coupling onto XP and XN
+   In the extracted chopper_in, XP and XN each couple 0.963 fF to VSS and
+   0.505 fF to their own Ctest bottom plate, the same on both sides, and
+   nothing to any phase or injection line. Magic computes side coupling only
+   within 8 um (sidehalo), and the nearest phase line is 9.6 um and the
+   nearest injection line 8.9 um from the Ctest plates, so the extracted
+   figure is zero and the true coupling is below what this extraction
+   resolves. In the ota, XP has 0.27 fF to VCG against 0.03 fF for XN; VCG is
+   a bias node, so this adds no phase-related offset.
+
 Layout rules
 ------------
 

@@ -17,10 +17,10 @@ xcore INP INN OUTP OUTN PH1 PH1B PH2 PH2B PN1 PN1B PN2 PN2B PO1 PO1B PO2 PO2B RS
 xchopin INP INN AP AN XP XN PH1 PH1B PH2 PH2B PN1 PN1B PN2 PN2B INJP INJN VTEST VDD VSS chopper_in
 
 * Cin, Cfb, pseudo-resistors, reset switches
-xcaps AP AN XP XN YP YN RST PRB PRB2 VDD VSS cap_network
+xcaps AP AN XP XN YP YN RST PRB VDD VSS cap_network
 
 * amplifier and common-mode loop
-xota XPG XNG YP YN CMCG IBIAS BN PRB PRB2 BIASOK VCM VDD VSS ota
+xota XPG XNG YP YN CMCG IBIAS BN PRB BIASOK VCM VDD VSS ota
 xcmfb YP YN CMC BN VCM VDD VSS cmfb
 
 * demodulator and low-pass

@@ -19,7 +19,6 @@ C {iopin.sym} -300 -320 0 0 {name=p5 lab=YP}
 C {iopin.sym} -300 -300 0 0 {name=p6 lab=YN}
 C {ipin.sym} -300 -280 0 0 {name=p7 lab=RST}
 C {ipin.sym} -300 -260 0 0 {name=p8 lab=PRB}
-C {ipin.sym} -300 -200 0 0 {name=p11 lab=PRB2}
 C {iopin.sym} -300 -240 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -300 -220 0 0 {name=p10 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=C1[103:0] model=cap_cmim w=5.15e-6 l=5.15e-6 m=1 spiceprefix=X}
@@ -74,7 +73,7 @@ C {lab_pin.sym} 400 320 0 0 {name=l35 lab=YN}
 C {lab_pin.sym} 400 380 0 0 {name=l36 lab=VSS}
 T {gate coupling: one unit, top plate on the gate node} 1500 -300 0 0 0.3 0.3 {}
 T {gate set to PRB in reset while Y sits at VOCM. Minimum size keeps the release step on the gate at 2 to 3 mV} 1800 -300 0 0 0.2 0.2 {}
-T {gate leakers: two PMOS in series from the gate node to PRB, gated by PRB2 (one replica VSG below PRB, from the ota), both with their body on PRB. Gate and body are fixed, so the channel conducts alike both ways,; only the drain junction on the gate node is forward biased, and only while the gate sits above PRB. A well on the gate node instead made the operating point fail to converge. 4 to 18 GOhm over the corners, 0.2 to 0.9 ms with the gate node, and at ss_cold 0.68 pA at 10 mV, 170 times the Y-side device's gate leakage. Small in area, because the channel-to-body capacitance on the gate node takes away from its coupling to Y} 2100 -300 0 0 0.2 0.2 {}
+T {gate leakers, one gated each way so the current is odd in the gate swing and the gate does not pump under the square wave. Each has its own source as its body (one well on PRB, one on the gate node), so the pair conducts alike both ways. Minimum size: at ss_cold they carry only 0.6 fA at 10 mV against 4 fA of gate leakage from the Y-side half, while at ff_cold they already pass 1.3 pA, which sets the gate's time constant near 0.3 ms} 2100 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -100 0 0 {name=M5 l=0.75u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -130 0 1 {name=l37 lab=YN}
 C {lab_pin.sym} 1320 -70 0 1 {name=l38 lab=MIDN}
@@ -101,26 +100,26 @@ C {lab_pin.sym} 1920 70 0 1 {name=l53 lab=GATEP}
 C {lab_pin.sym} 1920 130 0 1 {name=l54 lab=PRB}
 C {lab_pin.sym} 1880 100 0 0 {name=l55 lab=RST}
 C {lab_pin.sym} 1920 100 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -100 0 0 {name=M9 l=6u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -100 0 0 {name=M9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -130 0 1 {name=l57 lab=GATEN}
-C {lab_pin.sym} 2220 -70 0 1 {name=l58 lab=LEAKN}
-C {lab_pin.sym} 2180 -100 0 0 {name=l59 lab=PRB2}
+C {lab_pin.sym} 2220 -70 0 1 {name=l58 lab=PRB}
+C {lab_pin.sym} 2180 -100 0 0 {name=l59 lab=PRB}
 C {lab_pin.sym} 2220 -100 0 1 {name=l60 lab=PRB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 100 0 0 {name=M10 l=6u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 100 0 0 {name=M10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 70 0 1 {name=l61 lab=GATEP}
-C {lab_pin.sym} 2220 130 0 1 {name=l62 lab=LEAKP}
-C {lab_pin.sym} 2180 100 0 0 {name=l63 lab=PRB2}
+C {lab_pin.sym} 2220 130 0 1 {name=l62 lab=PRB}
+C {lab_pin.sym} 2180 100 0 0 {name=l63 lab=PRB}
 C {lab_pin.sym} 2220 100 0 1 {name=l64 lab=PRB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -100 0 0 {name=M11 l=6u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -100 0 0 {name=M11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -130 0 1 {name=l65 lab=PRB}
-C {lab_pin.sym} 2520 -70 0 1 {name=l66 lab=LEAKN}
-C {lab_pin.sym} 2480 -100 0 0 {name=l67 lab=PRB2}
-C {lab_pin.sym} 2520 -100 0 1 {name=l68 lab=PRB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 100 0 0 {name=M12 l=6u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 -70 0 1 {name=l66 lab=GATEN}
+C {lab_pin.sym} 2480 -100 0 0 {name=l67 lab=GATEN}
+C {lab_pin.sym} 2520 -100 0 1 {name=l68 lab=GATEN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 100 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 70 0 1 {name=l69 lab=PRB}
-C {lab_pin.sym} 2520 130 0 1 {name=l70 lab=LEAKP}
-C {lab_pin.sym} 2480 100 0 0 {name=l71 lab=PRB2}
-C {lab_pin.sym} 2520 100 0 1 {name=l72 lab=PRB}
+C {lab_pin.sym} 2520 130 0 1 {name=l70 lab=GATEP}
+C {lab_pin.sym} 2480 100 0 0 {name=l71 lab=GATEP}
+C {lab_pin.sym} 2520 100 0 1 {name=l72 lab=GATEP}
 C {capa.sym} 500 350 0 0 {name=C13 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 500 320 0 0 {name=l73 lab=GATEN}
 C {lab_pin.sym} 500 380 0 0 {name=l74 lab=VSS}

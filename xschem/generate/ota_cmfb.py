@@ -9,7 +9,7 @@ GENERATOR = "xschem/generate/ota_cmfb.py"
 XSCHEM = Path(__file__).resolve().parent.parent
 
 OTA_PORTS = [("XP", "in"), ("XN", "in"), ("YP", "out"), ("YN", "out"), ("CMC", "in"), ("IBIAS", "io"),
-         ("BN", "out"), ("PRB", "out"), ("PRB2", "out"), ("BIASOK", "out"), ("VCM", "in"), ("VDD", "io"), ("VSS", "io")]
+         ("BN", "out"), ("PRB", "out"), ("BIASOK", "out"), ("VCM", "in"), ("VDD", "io"), ("VSS", "io")]
 OTA_DEVICES = [
     # input pair, its cascodes and tail
     mos("MN1", "nmos", "DA", "XP", "TAIL", "VSS", "24u", "0.4u", 12, note="input, 9.6 um2 gate: its flicker sets the floor at 50 kHz; 1.4 pA gate current at tt"),
@@ -57,16 +57,14 @@ OTA_DEVICES = [
     mos("MPI2", "pmos", "BIASOK", "OKB", "VDD", "VDD", "0.6u", "0.13u", 1, note="output inverter"),
     mos("MNI2", "nmos", "BIASOK", "OKB", "VSS", "VSS", "0.3u", "0.13u", 1),
     # pseudo-resistor gate replica
-    mos("MPR", "pmos", "PRB", "PRB", "VCM", "VDD", "0.3u", "2u", 1, m=50, note="50 copies of the pseudo-resistor at about 7 pA each; few, because every copy is a device to simulate"),
-    mos("MPR2", "pmos", "PRB2", "PRB2", "PRB", "PRB", "25.05u", "2u", 3,
-        note="gate bias of the cap_network leakers (0.2u x 6u), one VSG below PRB; body on its source, as theirs"),
-    mos("MPRI", "pmos", "PRN", "IBIAS", "VDD", "VDD", "0.3u", "4u", 1, note="25 nA reference for the replica"),
+    mos("MPR", "pmos", "PRB", "PRB", "VCM", "VDD", "2.4u", "2u", 1, m=50, note="50 copies at 57 pA each, eight pseudo-resistor widths: PRB settles within the reset delay, and few devices simulate fast"),
+    mos("MPRI", "pmos", "PRN", "IBIAS", "VDD", "VDD", "1.8u", "3u", 1, note="0.2 uA reference for the replica"),
     mos("MNRD", "nmos", "PRN", "PRN", "VSS", "VSS", "2.5u", "4u", 5, note="five 0.5u x 4u fingers, same cell as the stack"),
 ]
 
 # replica sink: a series stack of 14 cells, 1/70 of the MNRD current
 for index in range(1, 15):
-    upper = "PRB2" if index == 1 else "R%d" % (index - 1)
+    upper = "PRB" if index == 1 else "R%d" % (index - 1)
     lower = "VSS" if index == 14 else "R%d" % index
     note = "series stack of 14 cells, 1/70 of the diode current" if index == 1 else ""
     OTA_DEVICES.append(mos("MNR%d" % index, "nmos", upper, "PRN", lower, "VSS", "0.5u", "4u", 1, note=note))
