@@ -19,8 +19,8 @@ the ota by 400 copies of the device, diode-connected from VCM and fed about
 7 pA each, so one device is 2 to 5 GOhm at every corner. Each pseudo-resistor
 is two halves in series. The half on the Y side has its gate coupled to Y by
 one unit capacitor, so it keeps its resistance while the output swings. That
-gate is held near PRB by two PMOS in series, gated by PRB2, a second replica
-level one VSG below PRB, so they stay 4 to 18 GOhm at every corner.
+gate is held near PRB by two minimum PMOS leakers, each gated and bodied by
+its own end, so the pair conducts alike both ways.
 
 Reset and start-up
 ------------------
@@ -103,10 +103,6 @@ Changes to the planned leaf ports
    * - ota
      - input VCM added
      - as above
-   * - ota, cap_network
-     - PRB2 added (ota output, cap_network input)
-     - the leakers of the coupled gates take their gate bias from a replica,
-       so that they keep their resistance over the corners
 
 The estimated wire loads in each schematic are capacitors marked
 ``lvs_ignore=open``. ``make lvs-netlist`` writes the netlists without them

@@ -195,20 +195,30 @@ Operating points of the static benches
    over in the running chip.
 
 Leakers of the coupled gate
-   The minimum leaker pair carried 0.6 fA at 10 mV at ss_cold against 4 fA of
-   gate leakage from the Y-side device, while at ff_cold it carried 1.3 pA, so
-   a pair sized for ss_cold would drain the gate within one half period at the
-   fast corners (subthreshold current at VGS = 0 spreads about 2000 to 1 over
-   the corners). The leakers are now biased from a replica: MPR2 in the ota
-   takes the replica current one VSG below PRB into PRB2, and two 0.2 um x
-   6 um PMOS in series from G to PRB are gated by PRB2. They give 4 to 18 GOhm
-   over the corners and 0.68 pA at 10 mV at ss_cold, 170 times the gate
-   leakage (block runs with both bodies on PRB). Their bodies first sat on their outer ends (a well on G); that
-   made .op fail to converge in the channel core with every option tried, so
-   both bodies sit on PRB. Gate and body are fixed, so the channel still
-   conducts alike both ways. At ss_cold the replica's sink stack runs with
-   PRB2 at about 0.05 V and leaves its saturation, which moves PRB by 6 to
-   10 mV; the leakers only need to be strong enough there.
+   The minimum leaker pair carries 0.6 fA at 10 mV at ss_cold against 4 fA of
+   gate leakage from the Y-side device, while at ff_cold it passes 1.3 pA,
+   and subthreshold current at VGS = 0 spreads about 2000 to 1 over the
+   corners. A pair strong enough for ten times the gate leakage at ss_cold
+   would be near 0.26 GOhm at tt, which with the gate node's 45 fF drains it
+   within one half period, so the gate would no longer follow Y.
+   We tried a replica-biased leaker instead: two PMOS in series from G to PRB,
+   gated by a new bias PRB2 one replica VSG below PRB (MPR2 in the ota). They
+   gave 4 to 18 GOhm over the corners and 0.68 pA at 10 mV at ss_cold (block
+   runs). In the channel they failed at full scale: with a fixed gate, each
+   device conducts exponentially when G rises above PRB and saturates when it
+   falls below, so the +-115 mV that G carries with Y pumped G about 95 mV
+   below PRB. The Y-side halves then conducted ten times too much, and
+   tran_dc_fullscale at ff_cold read 37.8 to 38.3 dB (schematic, three
+   replica variants). With their bodies on PRB the pair rectified the same
+   way; with a body on G, .op would not converge before the static benches
+   had their DC holds.
+   The leakers are back to the antiparallel pair gated by their own ends,
+   each now with its own source as its body (one well on PRB, one on G), so
+   the pair conducts alike both ways, and tran_dc_fullscale at ff_cold reads
+   40.26 dB (schematic, characterisation run). The strength at ss_cold is not
+   met: the pair carries 0.15 times the gate leakage at 10 mV, not ten times
+   (listed in signoff/pending). What that costs is the input DC level at
+   ss_cold, which stays within 23 mV over 20 samples (doc/crossings.rst).
 
 Input pair and folding sources for the noise floor
    Output noise of the ota at 50 kHz at ss_hot in the unity-gain reset state
@@ -238,21 +248,32 @@ Input pair and folding sources for the noise floor
 Electrode current in reset
    With both input phases on in reset the electrodes were joined through two
    switches, 14.9 uA with 300 mV between them. The INN-side switches now have
-   phases of their own, off in reset. The reset_current bench reads 0.17 to
-   0.83 nA over the four corners.
+   phases of their own, off in reset. The reset_current bench reads 0.10 to
+   0.69 nA over the four corners (first CI run).
+
+INP and INN joined at the release of reset
+   At the release, the PH of one phase fell while the PN of the other rose,
+   both straight from RST, so for a moment INP and INN were on the same
+   input capacitor. Most of the "timestep too small" stops at node inp came
+   at that instant (62 to 64 us at tt). PN1 now also waits for PH2 to fall
+   (a three-input NOR, and PN1B a three-input NAND with PH2B), and PN2 for
+   PH1. Over the first 110 us of 48 seeds of the psrr bench at a 100 ns
+   maximum step, the stops went from 3 to none (characterisation runs).
 
 Timestep too small at node inp
    Without rshunt, a maximum step of 1 us ran tran_dc at tt in 41 s against
-   63 s at 50 ns, with the same gain to 0.001 dB, but at ss_cold_bcs and
-   ff_hot_low (crossing corners) tran_dc, startup, overload, common_mode and
-   fullscale_long stopped with "timestep too small, trouble with node inp",
-   at a chopper edge or at the release of reset. 200 ns still stopped at
-   ss_cold_bcs near 70 us; 100 ns and 10 ns passed. With reltol 1e-3 tran_dc
-   stopped the same way at tt. The cause inside the models is not found; a
-   likely one is the missing voltage limiting above, where one large step is
-   accepted with a state that no smaller step can continue from. Every
-   transient keeps reltol 1e-4 and a 100 ns maximum step, and the cmrr bench
-   no longer needs trtol.
+   63 s at 50 ns, with the same gain to 0.001 dB, but at the crossing corners
+   and in the mismatch runs transients stopped with "timestep too small,
+   trouble with node inp" (never inn), during the supply ramp, at the release
+   of reset or at a clock edge. 200 ns still stopped at ss_cold_bcs; at 100 ns
+   a first whole CI run still lost 8 of about 100 transients, and any small
+   change of an option moved the failure, so single cases prove little. Over
+   the first 110 us of 24 seeds of the psrr bench (a characterisation run),
+   100 ns failed 2 times, 50 ns once, rshunt 1e14 once, and trtol 1 (tighter
+   truncation error control) never, also at trtol 3. reltol 1e-3 failed at
+   tt. The cause inside the models is not found; a likely one is the missing
+   voltage limiting above. Every transient runs with reltol 1e-4, trtol 1 and
+   a 100 ns maximum step.
 
 The drawn core
 --------------
@@ -294,10 +315,14 @@ Wells
    Magic extracts each finger as a device, and the first ota layout gave 571
    PSP instances, 400 of them MPR. tran_dc at tt reached 545 us in 203 s on
    the extracted core against about 50 s on the schematic; with MPR merged
-   into one instance for a test, 300 us took 53 s instead of 146 s. The
-   replica is now 50 copies fed 25 nA (MPRI 0.3 um x 4 um) with MPR2 scaled to
-   3 fingers, the same current density as before, and the ota extracts to
-   204 devices.
+   into one instance for a test, 300 us took 53 s instead of 146 s. A replica
+   of 50 copies of 0.3 um at 7 pA each (357 pA in all) left PRB settling for
+   150 us after power-up, past the release of reset, because PRB starts near
+   VDD after the supply ramp and so small a current slews it down slowly. The replica is now 50 copies of
+   2.4 um x 2 um at 57 pA each (2.86 nA as before), eight widths of the
+   pseudo-resistor. Its VSG at the same current density is 1 mV (ss_cold) to
+   25 mV (ff_cold) below that of the 0.3 um device (block runs), so the
+   pseudo-resistors read up to about twice their design value at ff_cold.
 
 Phase-line coupling onto XP and XN
    In the extracted chopper_in, XP and XN each couple 0.963 fF to VSS and

@@ -166,11 +166,11 @@ are in the second channel.
        10 mV against 4 fA of gate leakage from the Y-side device) that G rests
        tens of mV above PRB, and a weak leaker starves the Y-side half.
      - costs margin
-     - The leakers are two PMOS in series from G to PRB gated by PRB2, a new
-       bias one replica VSG below PRB made in the ota (MPR2). They carry
-       0.68 pA at 10 mV at ss_cold, 170 times the gate leakage, and are 4 to
-       18 GOhm over the corners, so G still follows Y within each half
-       period (block runs, schematic).
+     - Not fixed. A pair ten times stronger at ss_cold drains G within one
+       half period at the fast corners, and a replica-biased leaker that
+       kept its resistance over the corners rectified the full-scale swing
+       of G (doc/design_notes.rst). The minimum antiparallel pair stays;
+       listed in signoff/pending.
      - input_dc at every corner and over 20 samples; input_dc over 20 samples
        at ss_cold in doc/crossings.rst
    * - T2
@@ -187,9 +187,8 @@ are in the second channel.
      - The leaker pair sat in one well on PRB and conducted unlike in the two
        directions, so G drifted under the square wave and after an overload.
      - costs margin
-     - Both leakers have fixed gate (PRB2) and body (PRB), so their channel
-       conducts alike both ways. A well on G, as first planned, made the
-       operating point fail to converge (doc/design_notes.rst).
+     - Each leaker has its own source as its body, one well on PRB and one
+       on G, so the pair conducts alike both ways.
      - gain_fullscale; the 20 ms full-scale run and the overload recovery in
        doc/crossings.rst
    * - T4

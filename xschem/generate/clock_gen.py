@@ -38,6 +38,26 @@ def nor2(name, a, b, y, wn, wp, note=""):
             mos(name + "NB", "nmos", y, b, "VSS", "VSS", wn, "0.13u")]
 
 
+def nand3(name, a, b, c, y, wn, wp, note=""):
+    upper, lower = name.lower() + "_stack1", name.lower() + "_stack2"
+    return [mos(name + "PA", "pmos", y, a, "VDD", "VDD", wp, "0.13u", note=note),
+            mos(name + "PB", "pmos", y, b, "VDD", "VDD", wp, "0.13u"),
+            mos(name + "PC", "pmos", y, c, "VDD", "VDD", wp, "0.13u"),
+            mos(name + "NA", "nmos", y, a, upper, "VSS", wn, "0.13u"),
+            mos(name + "NB", "nmos", upper, b, lower, "VSS", wn, "0.13u"),
+            mos(name + "NC", "nmos", lower, c, "VSS", "VSS", wn, "0.13u")]
+
+
+def nor3(name, a, b, c, y, wn, wp, note=""):
+    upper, lower = name.lower() + "_stack1", name.lower() + "_stack2"
+    return [mos(name + "PA", "pmos", y, a, upper, "VDD", wp, "0.13u", note=note),
+            mos(name + "PB", "pmos", upper, b, lower, "VDD", wp, "0.13u"),
+            mos(name + "PC", "pmos", lower, c, "VDD", "VDD", wp, "0.13u"),
+            mos(name + "NA", "nmos", y, a, "VSS", "VSS", wn, "0.13u"),
+            mos(name + "NB", "nmos", y, b, "VSS", "VSS", wn, "0.13u"),
+            mos(name + "NC", "nmos", y, c, "VSS", "VSS", wn, "0.13u")]
+
+
 DEVICES = []
 
 # clock buffer and delayed clock
@@ -65,10 +85,13 @@ for k in (1, 2):
                      note="0.15p load, edge near 0.7 ns, stays high while RST")
     DEVICES += nor2(f"MHB{k}", f"phase{k}", "RST", f"PH{k}B", "0.6u", "2.6u",
                     note="0.15p load, edge near 0.7 ns, stays low while RST")
-    DEVICES += nor2(f"MN{k}", f"phase{k}_bar", "RST", f"PN{k}", "0.6u", "2.6u",
-                    note="INN side, same drive as PH, low while RST")
-    DEVICES += nand2(f"MNB{k}", f"phase{k}", "run", f"PN{k}B", "1u", "1.2u",
-                     note="same drive as PHB, high while RST")
+    # At the release of reset PH of the other phase falls while PN rises; PN waits for it,
+    # so the INP and INN switches on one side are never on together.
+    other = 3 - k
+    DEVICES += nor3(f"MN{k}", f"phase{k}_bar", "RST", f"PH{other}", f"PN{k}", "0.6u", "3.9u",
+                    note="INN side, low while RST or while the other PH is on")
+    DEVICES += nand3(f"MNB{k}", f"phase{k}", "run", f"PH{other}B", f"PN{k}B", "1.5u", "1.2u",
+                     note="high while RST or while the other PH is on")
     DEVICES += nor2(f"MO{k}", f"phase{k}_bar", "RST", f"PO{k}", "0.15u", "0.6u", note="40f load, low while RST")
     DEVICES += inverter(f"MOB{k}", f"PO{k}", f"PO{k}B", "0.15u", "0.3u", note="40f load")
 
