@@ -142,27 +142,23 @@ box values [format %.3fum [expr {$rok_x - 4.24}]] [format %.3fum [expr {$rok_y -
 magic::gencell sg13g2::rhigh ROK w 0.5 l 42.25 nx 8 guard 1 bar 0 vias 0
 
 # PRB replica
-# MPR is 50 fingers in 10 rows of 5, narrow enough for the VDD well beside the PMOS cascodes.
-# MPR2 has an n-well of its own on PRB, at least 1.8 um from the VDD wells.
-set mpr_x 22.19
-set mpr_y 39.03
-box values [format %.3fum [expr {$mpr_x - 6.46}]] [format %.3fum [expr {$mpr_y - 6.23}]] \
-    [format %.3fum [expr {$mpr_x - 6.46}]] [format %.3fum [expr {$mpr_y - 6.23}]]
-magic::gencell sg13g2::sg13_lv_pmos MPR {*}$mos_options w 0.3 l 2 nf 5 m 10
-set mpr2_x 22.86
-set mpr2_y 5.065
-mos pmos MPR2 $mpr2_x $mpr2_y 8.35 2 3
-set prn_x 31.96
-set mpri_x [expr {$prn_x - 2.19}]
-set mpri_y 54.54
-mos pmos MPRI $mpri_x $mpri_y 0.3 4 1
+# MPR is 50 fingers in 10 rows of 5, in the VDD well right of the folding sources.
+set mpr_x 27.86
+set mpr_row0 23.79
+box values [format %.3fum [expr {$mpr_x - 6.46}]] [format %.3fum [expr {$mpr_row0 - 1.79}]] \
+    [format %.3fum [expr {$mpr_x - 6.46}]] [format %.3fum [expr {$mpr_row0 - 1.79}]]
+magic::gencell sg13g2::sg13_lv_pmos MPR {*}$mos_options w 2.4 l 2 nf 5 m 10
+set mpri_x 17.93
+set mpri_y 43.51
+mos pmos MPRI $mpri_x $mpri_y 1.8 3 1
+set prn_x [expr {$mpri_x + 1.69}]
 
 # replica sink
 # MNR1 to MNR14 are fingers on shared diffusion, seven a column, so each inner strip is a node of the stack.
-# The columns stand upright to fit between the core and its right edge.
-set column_a 28.94
-set column_b 30.62
-set column_d 33.30
+# The columns stand upright between the core and MPR.
+set column_a 15.45
+set column_b 17.13
+set column_d 19.49
 set y_column 15.84
 set y_mnrd 11.46
 foreach name {MNR_a MNR_b MNRD} x [list $column_a $column_b $column_d] nf {7 7 5} {
@@ -175,6 +171,7 @@ foreach name {MNR_a MNR_b MNRD} x [list $column_a $column_b $column_d] nf {7 7 5
 rect nwell -30.05 45.46 34.45 66.74
 rect nwell -15.27 32.10 15.27 45.46
 rect nwell -24.66 34.65 -15.27 37.35
+rect nwell 15.27 41.56 21.40 45.46
 
 # pair drains, sources and gates
 # DA and DB swap lines between the rows as the units do, and XP and XN each take one bar line a row.
@@ -533,52 +530,34 @@ vertical m2 $x $rok_top 41.28
 # MPR PRB columns and VCM rows
 # Each PRB strip column also runs over the gate bars, because the gate is PRB too.
 set rows 10
-set row0 [expr {$mpr_y - 5.49}]
-set row_last [expr {$row0 + 1.22 * ($rows - 1)}]
+set row_last [expr {$mpr_row0 + 3.32 * ($rows - 1)}]
 foreach k {0 2 4} {
     set x [strip $mpr_x 2 5 $k]
-    rect m1 [expr {$x - 0.13}] [expr {$row0 - 0.45}] [expr {$x + 0.13}] [expr {$row_last + 0.45}]
+    rect m1 [expr {$x - 0.13}] [expr {$mpr_row0 - 1.5}] [expr {$x + 0.13}] [expr {$row_last + 1.5}]
 }
 for {set row 0} {$row < $rows} {incr row} {
-    set y [expr {$row0 + 1.22 * $row}]
+    set y [expr {$mpr_row0 + 3.32 * $row}]
     foreach k {1 3 5} {
-        via 1 [strip $mpr_x 2 5 $k] $y 0.42 0.22
+        via 1 [strip $mpr_x 2 5 $k] $y
     }
     horizontal m2 [strip $mpr_x 2 5 1] [strip $mpr_x 2 5 5] $y
 }
 set vcm_x [strip $mpr_x 2 5 1]
-vertical m2 $vcm_x $row0 $row_last
+vertical m2 $vcm_x $mpr_row0 $row_last
 
-# MPR2 diode and PRB source line
-foreach k {0 2} {
-    set x [strip $mpr2_x 2 3 $k]
-    rect m1 [expr {$x - 0.13}] [expr {$mpr2_y + 4.0}] [expr {$x + 0.13}] [expr {$mpr2_y + 4.475}]
-}
-foreach k {1 3} {
-    via 1 [strip $mpr2_x 2 3 $k] $mpr2_y
-}
-set prb_x [strip $mpr_x 2 5 0]
-horizontal m2 $prb_x [expr {$mpr2_x + 4.08}] $mpr2_y
-via 1 [expr {$mpr2_x - 4.08}] $mpr2_y
-via 1 [expr {$mpr2_x + 4.08}] $mpr2_y
-
-# PRB down to MPR2
-stack $prb_x [expr {$row0 - 0.37}] 0.3 0.21
-vertical m3 $prb_x [expr {$row0 - 0.37}] $mpr2_y
-via 2 $prb_x $mpr2_y
-
-# PRB2 to the foot of column A
+# stack, column A down and column B up
 set y_foot [strip $y_column 4 7 0]
 set y_head [strip $y_column 4 7 7]
-bar_via [expr {$mpr2_x + 2.38}] [expr {$mpr2_y - 4.395}]
-horizontal m2 [expr {$mpr2_x + 2.38}] $column_a $y_foot
 via 1 $column_a $y_foot
+via 1 $column_b $y_foot
+horizontal m2 $column_a $column_b $y_foot
+rect m1 [expr {$column_b - 0.18}] $y_head [expr {$column_b + 0.18}] [expr {$y_head + 0.56}]
 
-# stack, column A up and column B down
+# PRB, head of column A to MPR
+set prb_x [strip $mpr_x 2 5 0]
 via 1 $column_a $y_head
-via 1 $column_b $y_head
-horizontal m2 $column_a $column_b $y_head
-rect m1 [expr {$column_b - 0.18}] -0.05 [expr {$column_b + 0.18}] $y_foot
+via 1 $prb_x $y_head
+horizontal m2 $column_a $prb_x $y_head
 
 # PRN from MPRI to the stack gates and MNRD
 # The gate bars of the columns are vertical, so their vias get narrow pads.
@@ -586,26 +565,30 @@ set y_prn [expr {([strip $y_column 4 7 4] + [strip $y_column 4 7 5]) / 2}]
 foreach x [list [expr {$column_a + 0.47}] [expr {$column_b - 0.47}] [expr {$column_d - 0.47}]] {
     via 1 $x $y_prn 0.21 0.3
 }
-rect m2 [expr {$column_a + 0.365}] [expr {$y_prn - 0.15}] [expr {$column_d - 0.365}] [expr {$y_prn + 0.15}]
+rect m2 [expr {$column_a + 0.365}] [expr {$y_prn - 0.15}] [expr {$prn_x + 0.15}] [expr {$y_prn + 0.15}]
 via 2 $prn_x $y_prn
 vertical m3 $prn_x $y_prn $mpri_y
-stack $prn_x $mpri_y 0.42 0.22
+stack $prn_x $mpri_y
 
 # MNRD diode and sources
+# The lower BN line crosses MNRD in metal2, so its top source goes to the guard ring in metal1.
 foreach k {0 2 4} {
     set y [strip $y_mnrd 4 5 $k]
     rect m1 [expr {$column_d - 0.55}] [expr {$y - 0.13}] [expr {$column_d - 0.18}] [expr {$y + 0.13}]
 }
-foreach k {1 3 5} {
+foreach k {1 3} {
     via 1 $column_d [strip $y_mnrd 4 5 $k]
 }
-vertical m2 $column_d 0 [strip $y_mnrd 4 5 5]
+vertical m2 $column_d 0 [strip $y_mnrd 4 5 3]
 bar_via $column_d 0
+set y [strip $y_mnrd 4 5 5]
+rect m1 [expr {$column_d - 0.18}] $y [expr {$column_d + 0.18}] [expr {$y + 0.56}]
 
 # IBIAS to MPRI
-bar_via [expr {$mpri_x - 0.27}] [expr {$mpri_y + 0.37}]
-vertical m2 [expr {$mpri_x - 0.27}] [expr {$mpri_y + 0.37}] $y_ibias
-rect m1 [expr {$mpri_x - 2.75}] [expr {$mpri_y - 0.08}] [expr {$mpri_x - 2.19}] [expr {$mpri_y + 0.08}]
+stack $mpri_x [expr {$mpri_y + 1.12}] 0.3 0.21
+vertical m3 $mpri_x [expr {$mpri_y + 1.12}] $y_ibias
+via 2 $mpri_x $y_ibias
+rect m1 [expr {$mpri_x - 2.28}] [expr {$mpri_y - 0.2}] [expr {$mpri_x - 1.56}] [expr {$mpri_y + 0.2}]
 
 # VDD straps
 foreach x {-12.0 12.0} {
@@ -614,8 +597,8 @@ foreach x {-12.0 12.0} {
 foreach x {-5.5 0.8 5.5 9.5} top {1.34 2.09 1.34 0.89} {
     rect m1 [expr {$x - 0.25}] [expr {$y_boost + $top}] [expr {$x + 0.25}] [expr {$y_fold - 3.59}]
 }
-rect m1 16.75 45.20 17.25 45.95
-rect m1 30.75 55.20 31.25 56.15
+rect m1 16.75 44.92 17.25 45.95
+rect m1 30.75 55.38 31.25 56.15
 rect m1 -17.00 36.81 -16.60 38.30
 rect m1 -17.00 37.90 -14.81 38.30
 rect m1 -18.80 36.50 -18.065 36.70
@@ -656,10 +639,9 @@ pin YN m3 -10.54 34.0
 pin CMC m2 0 $y_cmc
 pin IBIAS m2 -24.0 $y_ibias
 pin BN m3 21.30 40.0
-pin PRB m3 $prb_x 20.0
-pin PRB2 m2 27.5 $y_foot
+pin PRB m2 20.5 $y_head
 pin BIASOK m2 -17.005 33.0
-pin VCM m2 $vcm_x $mpr_y
+pin VCM m2 $vcm_x 40.0
 pin VDD m2 20.0 $y_vdd_top
 pin VSS m1 -12.41 $y_tail_a
 
