@@ -18,7 +18,7 @@ NOMINAL_GAIN = 100.0
 # run lengths of the decks; a run that stopped early gives no figure
 STOP = {"tran_dc": 600e-6, "tran_dc_fullscale": 600e-6, "tran_gain": 2.3e-3, "tran_offset": 400e-6,
         "cmrr": 1.3e-3, "psrr": 1.3e-3, "startup": 600e-6, "startup_offset": 600e-6, "reset_current": 60e-6,
-        "overload": 1.5e-3, "common_mode": 2.3e-3, "fullscale_long": 20e-3}
+        "overload": 1.5e-3, "common_mode": 2.3e-3, "fullscale_long": 10e-3}
 
 # what ngspice prints when its .op failed and it took the end of a short
 # transient instead; such a state is no operating point

@@ -1,4 +1,4 @@
-* batchopexg fullscale_long: 2.5 mV DC for 20 ms, to see where the OTA input common mode settles
+* batchopexg fullscale_long: 2.5 mV DC for 10 ms, to see where the OTA input common mode settles
 .include spice/batchopexg.spice
 .include benches/fixture_chopped.spice
 
@@ -14,7 +14,7 @@ xdut inp inn outp outn clk en ibias 0 0 0 vdd 0 batchopexg
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 20m 0 100n uic
+tran 20n 10m 0 100n uic
 let out = v(outp) - v(outn)
 let input_cm = (v(xdut.xp) + v(xdut.xn)) / 2 - v(xdut.xcore.vcm)
 wrdata fullscale_long.dat out input_cm

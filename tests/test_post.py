@@ -183,12 +183,12 @@ def test_common_mode_gain_signed(tmp_path, capsys):
 
 
 def test_fullscale_long_level_and_drift(tmp_path, capsys):
-    t = np.linspace(0, 20e-3, 40001)
+    t = np.linspace(0, 10e-3, 20001)
     input_cm = 2e-3 + 0.4 * t
     write_table(tmp_path / "fullscale_long.dat", {"time": t, "out": np.full_like(t, 0.25), "input_cm": input_cm})
     code, printed = run("fullscale_long", tmp_path, capsys)
     assert code == 0
     figures = dict(line.split(" = ") for line in printed.splitlines())
     assert float(figures["gain_db"]) == pytest.approx(40, abs=1e-3)
-    assert float(figures["input_cm_mv"]) == pytest.approx(2 + 0.4 * (20 - 0.1), rel=1e-3)
+    assert float(figures["input_cm_mv"]) == pytest.approx(2 + 0.4 * (10 - 0.1), rel=1e-3)
     assert float(figures["input_cm_drift_mv_per_ms"]) == pytest.approx(0.4, rel=1e-3)
