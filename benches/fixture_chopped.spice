@@ -8,8 +8,12 @@ relectn ELN INN 10k
 cpadp INP 0 0.5p
 cpadn INN 0 0.5p
 
-* 50 kHz clock through 1 kOhm, 2 ns edges
-vclock clock 0 pulse(0 {vdd} 5u 2n 2n 9.998u 20u)
+* 50 kHz clock through 1 kOhm, 2 ns edges. Every time is a whole number of
+* 2^-30 s (period 21475, delay 5120, edges 2), 15 ppm from 20 us: with 5 us
+* and 20 us, the pulse source's rounding set a breakpoint one ulp after some
+* rising edges (545 us, 625 us) and the run stopped there, timestep too small.
+vclock clock 0 pulse(0 {vdd} 4.76837158203125e-06 1.862645149230957e-09 1.862645149230957e-09
++ 9.99821349978447e-06 2.00001522898674e-05)
 rclock clock CLK 1k
 
 * bias current comes up with the supply

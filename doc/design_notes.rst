@@ -261,19 +261,21 @@ INP and INN joined at the release of reset
    maximum step, the stops went from 3 to none (characterisation runs).
 
 Timestep too small at node inp
-   Without rshunt, a maximum step of 1 us ran tran_dc at tt in 41 s against
-   63 s at 50 ns, with the same gain to 0.001 dB, but at the crossing corners
-   and in the mismatch runs transients stopped with "timestep too small,
-   trouble with node inp" (never inn), during the supply ramp, at the release
-   of reset or at a clock edge. 200 ns still stopped at ss_cold_bcs; at 100 ns
-   a first whole CI run still lost 8 of about 100 transients, and any small
-   change of an option moved the failure, so single cases prove little. Over
-   the first 110 us of 24 seeds of the psrr bench (a characterisation run),
-   100 ns failed 2 times, 50 ns once, rshunt 1e14 once, and trtol 1 (tighter
-   truncation error control) never, also at trtol 3. reltol 1e-3 failed at
-   tt. The cause inside the models is not found; a likely one is the missing
-   voltage limiting above. Every transient runs with reltol 1e-4, trtol 1 and
-   a 100 ns maximum step.
+   Without rshunt, transients stopped now and then with "timestep too small,
+   trouble with node inp", with a last step of 1.25e-19 s, one ulp of the
+   time. Two causes were found. At the release of reset INP and INN were
+   joined for an instant (above). The other stops fell exactly on rising
+   clock edges, at 545 us and 625 us in several runs, corners and samples:
+   the pulse source takes the time modulo its period, and with a 5 us delay
+   and a 20 us period the rounding put the next breakpoint one ulp after the
+   present time. The bench clock now uses times that are whole numbers of
+   2^-30 s (period 20.0000152 us, 15 ppm slow), which the
+   modulo takes exactly, and the failing runs of tran_dc at tt and ss_cold,
+   tran_gain at ss_cold and tran_dc at ss_cold_bcs pass. The node that ngspice
+   names is only the one with the largest error when the step gave out.
+   Each transient runs with reltol 1e-4, trtol 1 and a 100 ns maximum step;
+   trtol 1 also removed the stops in the first 110 us of 24 psrr seeds before
+   the two causes were known, and it stays until a whole run shows it can go.
 
 The drawn core
 --------------
