@@ -273,6 +273,11 @@ Timestep too small at node inp
    modulo takes exactly, and the failing runs of tran_dc at tt and ss_cold,
    tran_gain at ss_cold and tran_dc at ss_cold_bcs pass. The node that ngspice
    names is only the one with the largest error when the step gave out.
+   A third kind of stop came at the snap of the Schmitt trigger that
+   releases reset (release_bar falling at 40.5 us in tran_gain at ff_cold,
+   62.4 us in a cmrr sample at tt). One Cu from release_bar to VSS slows the
+   snap to about a nanosecond; both runs then pass, and over the first 110 us
+   of 32 cmrr seeds the stops went from 1 to none (characterisation runs).
    Each transient runs with reltol 1e-4, trtol 1 and a 100 ns maximum step;
    trtol 1 also removed the stops in the first 110 us of 24 psrr seeds before
    the two causes were known, and it stays until a whole run shows it can go.

@@ -133,10 +133,9 @@ Second review
        XP and XN and turns the input pair off at ss_cold for the 9 to 22 ms
        that the pseudo-resistors need.
      - costs margin
-     - Not fixed in this cut. The input port needs a limit for a moving common
-       mode, derived from the tail headroom, and a 50 Hz common-mode run at
-       ss_cold.
-     - listed in signoff/pending
+     - The input port has a limit for a moving common mode: 100 mV peak at
+       the electrodes, from the tail headroom at ss_cold (doc/channel.rst).
+     - common_mode run at ss_cold outside CI (doc/crossings.rst)
    * - S5
      - The parity rule of the test controller frame reads two ways (with or
        without the start bit), which disagree for every frame.

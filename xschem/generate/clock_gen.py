@@ -120,6 +120,8 @@ DEVICES += [
     mos("MTFP", "pmos", "trigger_up", "release_bar", "VSS", "VDD", "0.3u", "0.13u", note="feedback, sets the hysteresis"),
     mos("MTFN", "nmos", "trigger_down", "release_bar", "VDD", "VSS", "0.3u", "0.13u", note="feedback, sets the hysteresis"),
 ]
+DEVICES += [cap("CRB", "release_bar", "VSS", "5.15u", "5.15u",
+                note="one unit, slows the snap to about 1 ns; in a faster snap ngspice lost its time step now and then")]
 DEVICES += inverter("MRB", "release_bar", "release_again", "0.3u", "0.6u", note="buffers the trigger")
 DEVICES += inverter("MRS", "release_again", "RST", "0.6u", "1.2u", note="drives cap_network and 14 gates")
 DEVICES += inverter("MRI", "RST", "run", "0.4u", "0.8u", note="fans out to 8 gates")
