@@ -278,9 +278,10 @@ Timestep too small at node inp
    62.4 us in a cmrr sample at tt). One Cu from release_bar to VSS slows the
    snap to about a nanosecond; both runs then pass, and over the first 110 us
    of 32 cmrr seeds the stops went from 1 to none (characterisation runs).
-   Each transient runs with reltol 1e-4, trtol 1 and a 100 ns maximum step;
-   trtol 1 also removed the stops in the first 110 us of 24 psrr seeds before
-   the two causes were known, and it stays until a whole run shows it can go.
+   Each transient runs with reltol 1e-4 and a 100 ns maximum step. trtol 1
+   (tighter truncation error control) also removed the stops in the first
+   110 us of 24 psrr seeds before these causes were known, but it made each
+   run 42% slower (a cmrr sample, 300 us), so it is not set.
 
 The drawn core
 --------------
