@@ -278,10 +278,11 @@ Timestep too small at node inp
    62.4 us in a cmrr sample at tt). One Cu from release_bar to VSS slows the
    snap to about a nanosecond; both runs then pass, and over the first 110 us
    of 32 cmrr seeds the stops went from 1 to none (characterisation runs).
-   Each transient runs with reltol 1e-4 and a 100 ns maximum step. trtol 1
-   (tighter truncation error control) also removed the stops in the first
-   110 us of 24 psrr seeds before these causes were known, but it made each
-   run 42% slower (a cmrr sample, 300 us), so it is not set.
+   Each transient runs with reltol 1e-4, trtol 1 (tighter truncation error
+   control) and a 100 ns maximum step. A whole CI run without trtol still
+   lost 4 of about 100 transients at the release of reset (40.6 us at
+   ff_cold, 62 to 63 us in two cmrr samples, 110.5 us at ss_hot), so trtol 1
+   stays, although it makes each run 42% slower (a cmrr sample, 300 us).
 
 The drawn core
 --------------
