@@ -12,7 +12,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 all: netlist
 
-netlist: $(NETLISTS)
+# the simulation netlists, and the LVS netlists that signoff/core.toml compares
+netlist: $(NETLISTS) lvs-netlist
 
 # xschem needs a ~/.xschem folder or it may exit 1 without a netlist
 build/xschem/%.spice: xschem/%.sch

@@ -20,7 +20,7 @@ bcmc cmc 0 v = 0.75 + 10 * ((v(yp) + v(yn)) / 2 - 0.55 * {vdd})
 cloadp yp 0 100f
 cloadn yn 0 100f
 
-xdut xp xn yp yn cmc ibias bn prb prb2 biasok vcm vdd 0 ota
+xdut xp xn yp yn cmc ibias bn prb biasok vcm vdd 0 ota
 
 .control
 op
