@@ -16,7 +16,7 @@ CHOP_FREQUENCY = 1 / CHOP_PERIOD
 NOMINAL_GAIN = 100.0
 
 # run lengths of the decks; a run that stopped early gives no figure
-STOP = {"tran_dc": 600e-6, "tran_dc_fullscale": 600e-6, "tran_gain": 2.3e-3, "tran_offset": 400e-6,
+STOP = {"tran_dc": 600e-6, "tran_dc_fullscale": 600e-6, "tran_gain": 1.3e-3, "tran_offset": 400e-6,
         "cmrr": 1.3e-3, "psrr": 1.3e-3, "startup": 600e-6, "startup_offset": 600e-6, "reset_current": 60e-6,
         "overload": 1.5e-3, "common_mode": 2.3e-3, "fullscale_long": 10e-3}
 
@@ -49,7 +49,7 @@ def tran_dc_fullscale(folder):
 def tran_gain(folder):
     data = measure.read_table(os.path.join(folder, "tran_gain.dat"), ["time", "out", "in"])
     t, stop = data["time"], STOP["tran_gain"]
-    start = stop - 2e-3
+    start = stop - 1e-3
     output = measure.fourier(t, data["out"], 1e3, start, stop)
     inputs = measure.fourier(t, data["in"], 1e3, start, stop)
     return {"gain_db": measure.phase_gain_db(output / inputs)}

@@ -14,7 +14,7 @@ xdut inp inn outp outn clk en ibias 0 0 0 vdd 0 batchopexg
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 2.3m 0 100n uic
+tran 20n 1.3m 0 100n uic
 let out = v(outp) - v(outn)
 let in = v(elp) - v(eln)
 wrdata tran_gain.dat out in

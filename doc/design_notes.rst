@@ -284,6 +284,46 @@ Timestep too small at node inp
    ff_cold, 62 to 63 us in two cmrr samples, 110.5 us at ss_hot), so trtol 1
    stays, although it makes each run 42% slower (a cmrr sample, 300 us).
 
+What "timestep too small at node inp" is
+   With ``set ngdebug`` a stopped run prints "non-convergence, node inp is
+   nan": the Newton solution holds NaN, and inp is the first node in the
+   matrix order that no source holds, the first one the convergence test
+   reaches, so the name need not point at the cause. ngspice starts
+   the Newton iteration of each smaller step from the last iterate of the
+   failed one (its predictor is a build option), and in the stopped runs the
+   NaN stayed through every retry (1414 iterations at the last time point of
+   one of them) while the step was cut down to 1e-18 s. The kit's PSP and
+   r3_cmc models come in through OSDI with no voltage limiting, so a Newton
+   step that starts far from the answer can overflow. At the release of reset
+   that is a long step (up to the maximum step), taken while the ramp is
+   slow, which lands in the snap of the Schmitt trigger.
+   Over the 40 mismatch decks at tt that CI runs for offset and PSRR (samples
+   1 to 20, the first 110 us), the count of stopped runs was: 2 with the CI
+   settings; 14 with a 1 us maximum step; 4 with reltol 1e-3; 13 with both.
+   Of the 13 that stopped with both, 8 still stopped with the kit's cap_cmim
+   without its 55 mOhm series resistor, 6 with rshunt=1e13, 5 with
+   cshunt=1e-18 and 6 with ideal resistors in place of every rhigh and rppd:
+   each change moves the step sequence, none removes the cause. A release on
+   a CLK edge (plain inverters on the ramp and a flip-flop) moved the stops to
+   the power-up of the flip-flop's latches (1.6 to 1.9 us) and to the
+   inverters' edge (48 us), 6 of the 13. A deck that reruns a stopped transient
+   with a smaller step finishes, but signoff counts the stop in its log as a
+   failed run, so the decks do not retry. (Characterisation runs; none kept.)
+
+Cost of a transient
+   At the CI settings a steady chopping period (20 us) takes 633 time points:
+   about 215 in each of its two edge groups, where steps of 10 to 40 ps follow
+   the phase edges for about 2 ns, and 200 set by the 100 ns maximum step.
+   The default trtol gives 432 points and a 1 us maximum step 470, each at the
+   price of the stops above. psrr and cmrr need 1 ms of steady output for one
+   whole period of their 1 kHz disturbance after 300 us of start-up, so each
+   of their 40 runs is 1.3 ms, 280 s on one core, and together they take more
+   than half of the CPU time of CI. tran_gain now runs 1.3 ms in place of
+   2.3 ms and takes its 1 kHz fundamental over one period (the last 1 ms):
+   from the same 2.3 ms runs, one period from 0.3 ms reads 39.962 and
+   39.845 dB at tt and ss_cold, two periods 39.965 and 39.845 dB
+   (signoff sim tran_gain, 2026-12-25).
+
 The drawn core
 --------------
 

@@ -47,7 +47,7 @@ def test_tran_dc_fullscale_gives_gain_only(tmp_path, capsys):
 
 
 def test_tran_gain_of_half_gain(tmp_path, capsys):
-    t = np.linspace(0, 2.3e-3, 46001)
+    t = np.linspace(0, 1.3e-3, 26001)
     signal = 1e-3 * np.sin(2 * np.pi * 1e3 * t)
     write_table(tmp_path / "tran_gain.dat", {"time": t, "out": 50 * signal, "in": signal})
     code, out = run("tran_gain", tmp_path, capsys)
