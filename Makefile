@@ -8,7 +8,7 @@ CELLS := clock_gen chopper_in cap_network ota cmfb chopper_out lowpass
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout layout-rules lvs-netlist sim check test clean crossings
+.PHONY: all netlist layout layout-rules lvs-netlist sim check test clean crossings controller-bench controller-reset controller-flow
 
 all: netlist
 
@@ -55,6 +55,24 @@ crossings: netlist layout
 	signoff sim crossings/crossings.toml stb_ota overload common_mode fullscale_long \
 	  -j 4 --out build/crossings/cases > build/crossings.cases.log 2>&1 & \
 	wait; tail -n 40 build/crossings.corners.log build/crossings.cases.log
+
+# test-mode controller: testbench on the RTL, stock flow, reset test on the routed netlist
+CONTROLLER_NETLIST := results/ihp-sg13g2/test_controller/base/6_final.v
+
+controller-bench:
+	@mkdir -p build/controller
+	@iverilog -g2012 -o build/controller/bench.vvp rtl/test_controller.sv tests/controller/controller_tb.sv
+	@vvp -n build/controller/bench.vvp | tee build/controller/bench.log
+	@grep -q '^checks = ' build/controller/bench.log
+
+controller-flow:
+	@flow/controller_flow.sh build/controller_flow
+
+# the reset test routes its own copy, so that it shares nothing with controller-flow
+controller-reset:
+	@mkdir -p build/controller_reset
+	@flow/controller_flow.sh build/controller_reset/flow > build/controller_reset/flow_figures.txt
+	@tests/controller/run_reset.sh build/controller_reset/flow/$(CONTROLLER_NETLIST)
 
 # checks
 

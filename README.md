@@ -31,10 +31,13 @@ RESULTS_TABLE
 | `make sim` | the channel at tt with a 1 mV input: prints gain, offset and supply current |
 | `make layout` | the drawn cells' GDS into build/layout, from the Magic scripts in layout/ |
 | `make layout-rules` | LU.b and the wide-metal spacing rules on every GDS in build/layout, with the location of each violation |
+| `make controller-bench` | the test-mode controller's self-checking testbench (tests/controller/controller_tb.sv) on its RTL in Icarus: prints failures and checks |
+| `make controller-flow` | the controller through the stock OpenROAD flow into build/controller_flow: prints routing violations and the worst setup and hold slack at the slow and fast corners |
+| `make controller-reset` | the controller routed again into build/controller_reset, then its netlist in Icarus through a reset: prints the outputs left unknown |
 | `make crossings` | the runs outside CI (crossing corners, input DC level over mismatch at ss_cold, overload, input common mode, 10 ms at full scale), recorded in doc/crossings.rst |
 | `make check` | what CI runs: netlists, pytest, the drawn cells and their layout rules, then `signoff run` on every configuration in signoff/ |
 
-The project needs xschem, ngspice 45, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and KLayout's Python module (requirements.txt), and `signoff`, the sign-off tool. `.ci/run` installs the Python packages and checks that the rest is present. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, signoff/pending, which also lists every part of the specification that is not built yet.
+The project needs xschem, ngspice 45, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and KLayout's Python module (requirements.txt), and `signoff`, the sign-off tool. `.ci/run` installs the Python packages and checks that the rest is present. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, signoff/pending, which also lists every part of the specification that is not built yet.
 
 ## Layout of the tree
 
@@ -42,10 +45,12 @@ The project needs xschem, ngspice 45, Magic, KLayout, the IHP SG13G2 kit under `
 |---|---|
 | xschem/ | the seven leaf cells as xschem schematics; xschem/generate/ holds the scripts that type out the generated ones |
 | spice/batchopexg.spice | the channel, hand-written SPICE joining the leaf cells |
+| rtl/ | the test-mode controller in SystemVerilog |
+| flow/ | the controller's flow configuration, constraints, routing tracks, timing script and the script that runs them |
 | layout/ | one Magic script for each drawn cell |
 | benches/ | plain ngspice decks, one for each bench of the specification |
-| batchopexg/ | the figures computed from the benches' waveforms (Fourier gain, settling, chopped noise floor, phase margin) and the layout rules script |
+| batchopexg/ | the figures computed from the benches' waveforms (Fourier gain, settling, chopped noise floor, phase margin), the figures of the controller's flow, and the layout rules script |
 | signoff/ | the sign-off configurations (batchopexg.toml for the channel, core.toml for the drawn cells), the locked limits and the pending list |
 | crossings/ | the configuration of the runs outside CI |
-| tests/ | pytest for the measurement code, its cases, and the planted faults |
-| doc/ | the channel, the design review table, the design notes, the runs outside CI and the layout pictures |
+| tests/ | pytest for the measurement code, its cases, the planted faults, and the controller's testbench and reset test (tests/controller/) |
+| doc/ | the channel, the test-mode controller, the design review table, the design notes, the runs outside CI and the layout pictures |
