@@ -40,7 +40,7 @@ The project needs xschem, ngspice 45, Magic, KLayout, the IHP SG13G2 kit under `
 
 | Path | Contents |
 |---|---|
-| xschem/ | the seven leaf cells as xschem schematics, of which clock_gen.sch is typed out by xschem/generate/clock_gen.py |
+| xschem/ | the seven leaf cells as xschem schematics |
 | spice/batchopexg.spice | the channel, hand-written SPICE joining the leaf cells |
 | layout/ | one Magic script for each drawn cell |
 | benches/ | plain ngspice decks, one for each bench of the specification |
