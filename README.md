@@ -43,7 +43,7 @@ The project needs xschem, ngspice 45, Magic, KLayout, Icarus Verilog, Yosys, Ope
 
 | Path | Contents |
 |---|---|
-| xschem/ | the seven leaf cells as xschem schematics; xschem/generate/ holds the scripts that type out the generated ones |
+| xschem/ | the seven leaf cells as xschem schematics |
 | spice/batchopexg.spice | the channel, hand-written SPICE joining the leaf cells |
 | rtl/ | the test-mode controller in SystemVerilog |
 | flow/ | the controller's flow configuration, constraints, routing tracks, timing script and the script that runs them |
