@@ -4,9 +4,9 @@ Runs outside CI
 ``make crossings`` runs each block's shortest benches at the crossings of
 the specification's ranges and a few longer cases, through
 crossings/crossings.toml. The results below are from the run of 2026-12-25
-on the channel with ota, cmfb and chopper_in from their extracted layouts
-and the other cells from their schematics. Failures are recorded as they
-came.
+(``make crossings``, 40 minutes on 8 cores) on the channel with ota, cmfb and
+chopper_in from their extracted layouts and the other cells from their
+schematics. Failures are recorded as they came.
 
 Crossing corners
 ----------------
@@ -24,11 +24,11 @@ ff_cold_wcs is fast devices at -20 C and 1.32 V with passives at wcs.
      - ff_cold_wcs
    * - tran_dc gain, dB (39.5 to 40.5)
      - 40.04
-     - stopped at 70 us: timestep too small at node inp
+     - 40.01
      - 40.11
    * - tran_dc supply current, uA
      - 41.6
-     - stopped
+     - 36.8
      - 41.9
    * - stb_ota phase margin, deg (at least 55)
      - 129.1
@@ -42,14 +42,17 @@ ff_cold_wcs is fast devices at -20 C and 1.32 V with passives at wcs.
      - 67.5
      - 77.4
      - 102.3
-   * - startup, EN late and tied high, us (at most 500)
-     - late case fails: the output ends at 236.00 mV, just under the 236.0 mV
-       that 39.5 dB gives with 2.5 mV in; tied high not judged in that run
-     - 148.2 and 146.9
-     - 166.2 and 175.8
+   * - startup with 2.5 mV in, EN late and tied high, us (at most 500)
+     - fails: the output ends at 236.00 mV, on the 236.0 mV that 39.5 dB
+       gives with 2.5 mV in, and still falls about 0.3 mV every 100 us
+     - 147.8 and 149.1
+     - 166.1 and 175.7
 
-The ss_cold_bcs stop and the ff_hot_low start-up miss are listed in
-signoff/pending (timestep_inp, crossing_startup).
+At ff_hot_low the channel reads 40.04 dB with 1 mV in but only about
+39.5 dB with 2.5 mV in, still falling at the end of the 600 us run: at the
+low supply and 85 C the full-scale swing loses gain. CI's corners do not
+include this crossing (gain_fullscale reads 39.93 to 40.25 dB at tt, ss_hot,
+ss_cold and ff_cold). It is listed in signoff/pending as crossing_startup.
 
 Longer cases
 ------------
@@ -62,24 +65,31 @@ Longer cases
      - Result
    * - input DC level over 20 mismatch samples (stb_ota)
      - ss_cold
-     - 9.8 mV at worst, every .op converged (limit 50 mV)
+     - 32.8 mV at worst, 1.7 to 32.8 mV, every .op converged (limit 50 mV)
    * - overload: 2.5 mV, 10 mV from 300 to 500 us, then 2.5 mV; time from
-       501 us to within 2% of the gain
+       501 us until the unaveraged output stays within 2% of its final value
      - tt
-     - 454 us (at most 500 us, the start-up bound)
+     - 444 us
    * - overload, as above
      - ss_cold
-     - fails: not within 2% of the gain by the end of the run, 1 ms after
-       the step (listed as crossing_overload)
+     - fails: the mean output is back within 0.5% of 250 mV by 700 us, but a
+       50 kHz ripple of +-3.7% stays on the output (+-0.4% before the step)
+       and decays slowly (+-2.4% at 1.5 ms), so the output is not within 2%
+       by the end of the run
    * - common mode: 1 mV DC with a 1 kHz sine of 100 mV peak on both
        electrodes from 300 us, gain over the last 2 ms
      - ss_cold
      - 40.00 dB (39.5 to 40.5)
-   * - full scale for 10 ms: gain over the last 10 periods, OTA input common
-       mode against VCM and its drift over the last 5 ms
+   * - full scale (2.5 mV) for 10 ms: gain over the last 10 periods, OTA
+       input common mode against VCM and its drift over the last 5 ms
      - tt
-     - FULLSCALE_RESULT
+     - 40.08 dB (the output held 252.4 mV from 1 ms to 10 ms). The OTA input
+       common mode sits 18.1 mV above VCM at 10 ms and still rises, 0.90 mV/ms
+       over the last 5 ms and 0.67 mV/ms over the last 2 ms. Its rise falls
+       by about 30% every 2 ms, so it heads for about 22 mV above VCM, inside
+       the 50 mV of the input DC level row
 
 The common-mode case sets the input port's limit for a moving common mode
 (doc/channel.rst): 100 mV peak at the electrodes, at ss_cold, where the tail
-has the least headroom.
+has the least headroom. The overload miss at ss_cold is listed in
+signoff/pending as crossing_overload.
