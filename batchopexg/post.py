@@ -124,7 +124,7 @@ def fullscale_long(folder):
             "input_cm_drift_mv_per_ms": (level[1] - level[0]) * 1e3 / 5}
 
 
-def _read_values(path, names):
+def read_values(path, names):
     try:
         with open(path) as handle:
             pairs = [line.split() for line in handle if line.strip()]
@@ -151,7 +151,7 @@ def _loop(folder, bench):
 
 def stb_ota(folder):
     _check_operating_point(folder)
-    values = _read_values(os.path.join(folder, "stb_ota_op.txt"), ["input_cm", "output_diff", "hold_p", "hold_n"])
+    values = read_values(os.path.join(folder, "stb_ota_op.txt"), ["input_cm", "output_diff", "hold_p", "hold_n"])
     offset = measure.worst([values["input_cm"], values["output_diff"]])
     hold = measure.worst([values["hold_p"], values["hold_n"]])
     return {"pm_deg": _loop(folder, "stb_ota"), "input_dc_mv": abs(offset) * 1e3, "hold_pa": abs(hold) * 1e12}

@@ -222,8 +222,8 @@ are in the second channel.
    * - T8
      - The plan took the pseudo-resistor droop as a first-order gain loss.
      - minor
-     - It is second order, h^2/12; the model will carry it.
-     - model_gain, not built yet
+     - It is second order, h^2/12, and the model carries it (doc/model.rst).
+     - model_gain and model_gain_own, on the model bench
    * - T9
      - Cin was one instance with m=104, so its units shared one mismatch draw.
      - minor
@@ -233,5 +233,5 @@ are in the second channel.
      - The noise bench left the low-pass out without saying so.
      - minor
      - The noise bench says that its estimate is referred from YP-YN and
-       leaves the low-pass out; the model will add it.
-     - noise_white (estimate); model, not built yet
+       leaves the low-pass out; the model adds it.
+     - noise_white (estimate); noise_integrated (stretch), on the model

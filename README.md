@@ -43,9 +43,9 @@ The project needs xschem, ngspice 45, Magic, KLayout, the IHP SG13G2 kit under `
 | xschem/ | the seven leaf cells as xschem schematics; xschem/generate/ holds the scripts that type out the generated ones |
 | spice/batchopexg.spice | the channel, hand-written SPICE joining the leaf cells |
 | layout/ | one Magic script for each drawn cell |
-| benches/ | plain ngspice decks, one for each bench of the specification |
-| batchopexg/ | the figures computed from the benches' waveforms (Fourier gain, settling, chopped noise floor, phase margin) and the layout rules script |
+| benches/ | plain ngspice decks, one for each bench of the specification, and the block decks of the model bench |
+| batchopexg/ | the figures computed from the benches' waveforms (Fourier gain, settling, chopped noise floor, phase margin), the model of the channel with its bench, and the layout rules script |
 | signoff/ | the sign-off configurations (batchopexg.toml for the channel, core.toml for the drawn cells), the locked limits and the pending list |
 | crossings/ | the configuration of the runs outside CI |
 | tests/ | pytest for the measurement code, its cases, and the planted faults |
-| doc/ | the channel, the design review table, the design notes, the runs outside CI and the layout pictures |
+| doc/ | the channel, the model, the design review table, the design notes, the runs outside CI and the layout pictures |
