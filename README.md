@@ -48,9 +48,9 @@ The project needs xschem, ngspice 45, Magic, KLayout, Icarus Verilog, Yosys, Ope
 | rtl/ | the test-mode controller in SystemVerilog |
 | flow/ | the controller's flow configuration, constraints, routing tracks, timing script and the script that runs them |
 | layout/ | one Magic script for each drawn cell |
-| benches/ | plain ngspice decks, one for each bench of the specification |
-| batchopexg/ | the figures computed from the benches' waveforms (Fourier gain, settling, chopped noise floor, phase margin), the figures of the controller's flow, and the layout rules script |
+| benches/ | plain ngspice decks, one for each bench of the specification, and the block decks of the model bench |
+| batchopexg/ | the figures computed from the benches' waveforms (Fourier gain, settling, chopped noise floor, phase margin), the figures of the controller's flow, the model of the channel with its bench, and the layout rules script |
 | signoff/ | the sign-off configurations (batchopexg.toml for the channel, core.toml for the drawn cells), the locked limits and the pending list |
 | crossings/ | the configuration of the runs outside CI |
-| tests/ | pytest for the measurement code, its cases, the planted faults, and the controller's testbench and reset test (tests/controller/) |
-| doc/ | the channel, the test-mode controller, the design review table, the design notes, the runs outside CI and the layout pictures |
+| tests/ | pytest for the measurement code and the model, its cases, the planted faults, and the controller's testbench and reset test (tests/controller/) |
+| doc/ | the channel, the test-mode controller, the model, the design review table, the design notes, the runs outside CI and the layout pictures |
