@@ -8,12 +8,13 @@ CELLS := clock_gen chopper_in cap_network ota cmfb chopper_out lowpass
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout layout-rules lvs-netlist sim check test clean crossings controller-bench controller-reset controller-flow
+.PHONY: all netlist cosim layout layout-rules lvs-netlist sim check test clean crossings controller-bench controller-reset controller-flow
 
 all: netlist
 
-# the simulation netlists, and the LVS netlists that signoff/core.toml compares
-netlist: $(NETLISTS) lvs-netlist
+# the simulation netlists, the controller library that every channel bench
+# loads, and the LVS netlists that signoff/core.toml compares
+netlist: $(NETLISTS) cosim lvs-netlist
 
 # xschem needs a ~/.xschem folder or it may exit 1 without a netlist
 build/xschem/%.spice: xschem/%.sch
@@ -22,6 +23,20 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "symbols missing in $*"; rm -f $@; exit 1; }
+
+# the controller for ngspice's d_cosim, built by Verilator through ngspice's
+# vlnggen script. vlnggen exits 0 even when Verilator or g++ failed, so the
+# old library is removed first and the new one must be there afterwards.
+COSIM := build/cosim/test_controller_cosim.so
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/test_controller_cosim.v rtl/test_controller.sv
+	@rm -rf build/cosim
+	@mkdir -p build/cosim
+	cd build/cosim && ngspice -b vlnggen -- --top-module test_controller_cosim \
+	  ../../rtl/test_controller_cosim.v ../../rtl/test_controller.sv > vlnggen.log 2>&1
+	@test -s $@ || { echo "vlnggen built no $@"; tail -20 build/cosim/vlnggen.log; exit 1; }
 
 # layout: one Magic script a drawn cell, GDS into build/layout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc

@@ -9,6 +9,8 @@ import math
 import os
 import sys
 
+import numpy as np
+
 from batchopexg import measure
 
 CHOP_PERIOD = 20e-6
@@ -18,7 +20,7 @@ NOMINAL_GAIN = 100.0
 # run lengths of the decks; a run that stopped early gives no figure
 STOP = {"tran_dc": 600e-6, "tran_dc_fullscale": 600e-6, "tran_gain": 1.3e-3, "tran_offset": 400e-6,
         "cmrr": 1.3e-3, "psrr": 1.3e-3, "startup": 600e-6, "startup_offset": 600e-6, "reset_current": 60e-6,
-        "overload": 1.5e-3, "common_mode": 2.3e-3, "fullscale_long": 10e-3}
+        "overload": 1.5e-3, "common_mode": 2.3e-3, "fullscale_long": 10e-3, "test_mode": 984e-6}
 
 # what ngspice prints when its .op failed and it took the end of a short
 # transient instead; such a state is no operating point
@@ -88,6 +90,54 @@ def reset_current(folder):
     t, stop = data["time"], STOP["reset_current"]
     currents = [measure.average(t, data[side], stop - 30e-6, stop) for side in ("inp", "inn")]
     return {"electrode_na": abs(measure.worst(currents)) * 1e9}
+
+
+# test_mode windows (end, periods), after the frames of benches/test_mode.sp.
+# Ctest is one unit and Cin 104.
+TEST_UNITS = 104
+SOURCE_RESISTANCE = 10e3
+MINUS_WINDOW = (524e-6, 4)
+PLUS_WINDOW = (804e-6, 3)
+SIGNAL_WINDOW = (STOP["test_mode"], 3)
+UNIT_RAMP = (0.2e-6, 0.8e-6)
+
+
+def _window_average(t, v, window):
+    stop, count = window
+    return measure.period_average(t, v, stop, CHOP_PERIOD, count)
+
+
+def _check_accepted(t, tdo, supply, window, frame):
+    """Refuse a frame that TDO did not acknowledge throughout its window."""
+    stop, count = window
+    inside = (t >= stop - count * CHOP_PERIOD) & (t <= stop)
+    if not np.any(inside):
+        raise measure.MeasureError(f"test_mode: no samples in the {frame} window")
+    if np.any(tdo[inside] < supply[inside] / 2):
+        raise measure.MeasureError(f"test_mode: TDO is low after the {frame} frame, which was refused")
+
+
+def test_mode(folder):
+    data = measure.read_table(os.path.join(folder, "test_mode.dat"),
+                              ["time", "out", "in", "tdo", "supply", "test", "unit_cap"])
+    t = data["time"]
+    _check_accepted(t, data["tdo"], data["supply"], MINUS_WINDOW, "minus")
+    _check_accepted(t, data["tdo"], data["supply"], PLUS_WINDOW, "plus")
+
+    minus = _window_average(t, data["out"], MINUS_WINDOW)
+    plus = _window_average(t, data["out"], PLUS_WINDOW)
+    level = _window_average(t, data["test"], PLUS_WINDOW)
+    signal_gain = _window_average(t, data["out"], SIGNAL_WINDOW) / _window_average(t, data["in"], SIGNAL_WINDOW)
+    unit = measure.average(t, data["unit_cap"], *UNIT_RAMP)
+    if not (unit > 0 and level > 0):
+        raise measure.MeasureError(f"test_mode: unit capacitance {unit} F or VTEST {level} V is not positive")
+
+    # the injection bypasses the electrodes, so it reads 4 R_s Cin / T more gain
+    electrode_loss = 1 + 4 * SOURCE_RESISTANCE * TEST_UNITS * unit / CHOP_PERIOD
+    gain = (plus - minus) / (2 * level / TEST_UNITS) / electrode_loss
+    return {"gain_error_pct": (gain / signal_gain - 1) * 100, "offset_uv": (plus + minus) / (2 * gain) * 1e6,
+            "gain_db": measure.signed_db(gain), "signal_gain_db": measure.signed_db(signal_gain),
+            "unit_cap_ff": unit * 1e15}
 
 
 def _check_operating_point(folder):
@@ -207,6 +257,7 @@ BENCHES = {
     "overload": overload,
     "common_mode": common_mode,
     "fullscale_long": fullscale_long,
+    "test_mode": test_mode,
 }
 
 

@@ -10,7 +10,7 @@ vcommon cm ecm sin(0 50m 1k)
 vinp elp cm sin(0 0.25m 2k 0 0 0)
 vinn eln cm sin(0 0.25m 2k 0 0 180)
 xbench elp eln inp inn clk ibias outp outn chopped_bench
-xdut inp inn outp outn clk en ibias 0 0 0 vdd 0 batchopexg
+xdut inp inn outp outn clk en ibias 0 0 0 tdo vdd 0 batchopexg
 
 .save v(outp) v(outn) v(elp) v(eln)
 

@@ -10,7 +10,7 @@ vcommon cm ecm sin(0 100m 1k 300u)
 vinp elp cm 0.5m
 vinn eln cm -0.5m
 xbench elp eln inp inn clk ibias outp outn chopped_bench
-xdut inp inn outp outn clk en ibias 0 0 0 vdd 0 batchopexg
+xdut inp inn outp outn clk en ibias 0 0 0 tdo vdd 0 batchopexg
 
 .save v(outp) v(outn) v(elp) v(eln)
 

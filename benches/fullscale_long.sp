@@ -7,7 +7,7 @@ venable en 0 {vdd}
 vinp elp ecm 1.25m
 vinn eln ecm -1.25m
 xbench elp eln inp inn clk ibias outp outn chopped_bench
-xdut inp inn outp outn clk en ibias 0 0 0 vdd 0 batchopexg
+xdut inp inn outp outn clk en ibias 0 0 0 tdo vdd 0 batchopexg
 
 .save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.xcore.vcm)
 

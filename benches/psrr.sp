@@ -8,7 +8,7 @@ venable en 0 {vdd}
 vinp elp ecm sin(0 0.25m 2k 0 0 0)
 vinn eln ecm sin(0 0.25m 2k 0 0 180)
 xbench elp eln inp inn clk ibias outp outn chopped_bench
-xdut inp inn outp outn clk en ibias 0 0 0 vdd 0 batchopexg
+xdut inp inn outp outn clk en ibias 0 0 0 tdo vdd 0 batchopexg
 
 .save v(outp) v(outn) v(elp) v(eln) v(vdd)
 

@@ -7,7 +7,7 @@ venable en 0 0
 vinp elp ecm 150m
 vinn eln ecm -150m
 xbench elp eln inp inn clk ibias outp outn chopped_bench
-xdut inp inn outp outn clk en ibias 0 0 0 vdd 0 batchopexg
+xdut inp inn outp outn clk en ibias 0 0 0 tdo vdd 0 batchopexg
 
 .save i(vinp) i(vinn)
 

@@ -2,8 +2,9 @@ The channel
 ===========
 
 The channel is seven leaf cells joined in spice/batchopexg.spice: clock_gen,
-and batchopexg_core with the other six, whose OTA inputs, OTA outputs and
-common-mode control are ports so that a bench can open a loop. The
+the test-mode controller (spice/test_controller.spice), and batchopexg_core
+with the other six, whose OTA inputs, OTA outputs and common-mode control
+are ports so that a bench can open a loop. The
 electrodes reach chopper_in, which swaps INP and INN onto AP and AN at 50 kHz.
 Cin (104 units of 40 fF) couples the chopped input into the OTA's inputs XP
 and XN, and Cfb (one unit) closes the loop from each output back to the
@@ -70,16 +71,155 @@ Ports
      - in
      - 0 to 100 mV
      - test injection level
-   * - INJP, INJN
+   * - TEN
      - in
-     - static or sync to CLK
-     - test injection switches, low in normal use
+     - static
+     - 1 enables the test mode, 0 holds the controller in reset
+   * - TDI
+     - in
+     - changes at falling CLK edges
+     - test command frames (doc/controller.rst)
+   * - TDO
+     - out
+     - CMOS, sg13g2_buf_1
+     - 1 after an accepted frame
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V
      - shared digital supply
 
-The channel has INJP and INJN as ports until the test controller joins it.
+TEN and TDI are tied low in normal use.
+
+Test mode
+---------
+
+In test mode the tester injects a known charge through the two Ctest units
+of chopper_in (one cap_cmim unit each, on XP and XN) and reads the output.
+It raises TEN, sends a plus frame (1 01 0000 0) on TDI, reads the output V+
+once it has settled, then sends a minus frame (1 10 0000 0) and reads V-.
+The controller then switches the bottom plate of each Ctest between VTEST
+and VSS at every CLK edge, in step with the input chopper, which looks like
+a DC input of +-VTEST Ctest/Cin (0.96 mV for VTEST = 100 mV). The inputs stay
+connected and are shorted by the tester through its source resistance R_s.
+The injection does not pass the electrodes, so it reads about 4 R_s Cin / T
+more gain than the signal path, T being the chopper period. The tester
+computes
+
+.. code-block:: text
+
+   gain   = (V+ - V-) / (2 VTEST Ctest/Cin) / (1 + 4 R_s Cin / T)
+   offset = (V+ + V-) / (2 gain)
+
+with Ctest/Cin = 1/104. For R_s = 10 kOhm and T = 20 us the correction is
+0.85% at tt.
+
+In simulation the controller is its RTL (rtl/test_controller.sv) running in
+ngspice's d_cosim. ``make cosim``, which ``make netlist`` runs, builds it with
+Verilator through ngspice's vlnggen script into build/cosim. The wrapper
+rtl/test_controller_cosim.v gives it one input and one output vector, because
+vlnggen orders single-bit ports in its own way. An adc_bridge reads CLK, TEN
+and TDI at VDD/2 with 50 ps of delay, d_cosim adds 0.5 ns, and a dac_bridge
+with 0.2 ns edges drives three sg13g2_buf_1 cells from the kit's standard
+cell SPICE, which drive INJP, INJN and TDO.
+
+Two limits of d_cosim shape the benches. Every controller in a deck needs
+its own irreversible place, or ngspice crashes at the second one, so a
+second channel in one deck is instantiated with ``controller=2``. vlnggen's
+shim also keeps the last outputs of all instances in one table, so in a deck
+with two channels a running controller misses output changes. Only one
+controller in a deck may therefore have TEN high. The startup bench has two
+channels, both with TEN low.
+
+The test_mode testbench (benches/test_mode.sp) drives the channel through
+the fixture's 10 kOhm electrodes, which are shorted, with VTEST = 100 mV. It
+then measures the DC signal path in the same run. TEN and TDI move 100 ns
+after a falling CLK edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Event
+   * - 14.87 us
+     - TEN rises, slots end at 204.77 us and every 160 us after
+   * - 204.77 us
+     - minus frame accepted during start-up, TDO rises
+   * - 444 to 524 us
+     - V- read over 4 chopper periods
+   * - 524.77 us
+     - plus frame accepted after an idle slot
+   * - 744 to 804 us
+     - V+ read over 3 periods
+   * - 804.87 us
+     - TEN falls and 1 mV DC is applied
+   * - 924 to 984 us
+     - signal path read over 3 periods
+
+TDO must stay high throughout both reads, or the run gives no figure. The
+minus frame comes first, so that start-up and the frame share the first
+200 us. The step to plus is the largest (200 mV at the output) and is given
+11 periods. Plus comes before the signal path, whose output differs from it
+by less than 2 mV, so the last step is small. TEN falls as the DC input
+arrives, so the end of the injection and the new input nearly cancel. The
+post (``python3 -m batchopexg.post test_mode``) takes Cin/104 from one
+cap_cmim unit that the deck charges at 1 V/us at the run's corner, and
+prints gain_error_pct (test gain against the signal-path gain), offset_uv,
+both gains in dB and the unit capacitance.
+
+Results of ``signoff sim signoff/batchopexg.toml test_mode --corner CORNER``
+on 2026-12-25, with the extracted ota, cmfb and chopper_in and the other
+cells from their schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_error_pct
+     - offset_uv
+     - Test gain
+     - Signal-path gain
+     - Cin unit
+     - CPU
+   * - tt
+     - 2.49
+     - -0.11
+     - 40.289 dB
+     - 40.075 dB
+     - 40.61 fF
+     - 249 s
+   * - ss_hot
+     - 2.01
+     - -0.53
+     - 40.138 dB
+     - 39.966 dB
+     - 44.60 fF
+     - 224 s
+   * - ss_cold
+     - 2.08
+     - -0.71
+     - 40.170 dB
+     - 39.991 dB
+     - 44.58 fF
+     - 231 s
+   * - ff_cold
+     - 2.35
+     - -0.12
+     - 40.327 dB
+     - 40.125 dB
+     - 36.62 fF
+     - 249 s
+
+Every frame was accepted and the injection had the right sign at every
+corner. The test gain reads 2.0 to 2.5% above the signal path, outside the
++-1% of the test_gain row, which stands in signoff/pending. At tt, 1.5% of
+it comes with the extracted chopper_in, which couples 0.505 fF (1.24% of
+Ctest) from each Ctest bottom plate to its OTA input. On the schematic the
+figure is 0.98%, and it depends on when the injection switches against the
+input chopper (doc/design_notes.rst, Test mode).
+
+The reads are not fully settled. From the trend of the last three periods
+of each window, full settling would raise the figures by up to 0.11%
+(ss_hot), and by 0.04% at tt.
 
 Changes to the planned leaf ports
 ---------------------------------

@@ -6,7 +6,9 @@ the two Ctest units of chopper_in and reads the output for each sign. The
 controller (rtl/test_controller.sv, on sg13g2_stdcell) takes the tester's
 commands on TDI and drives INJP and INJN, which switch the bottom plates of
 the Ctest units between VTEST and VSS. It runs on the chopper clock CLK, and
-TEN low holds it in reset.
+TEN low holds it in reset. It is placed in the channel between the pins TEN,
+TDI and TDO and chopper_in, and the channel's benches run its RTL in
+ngspice's d_cosim (doc/channel.rst, Test mode).
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +187,8 @@ read 23694 failures. The faults check of signoff, which plants it the same
 way, was not run for this table, because its clean reference run takes every
 row of the specification.
 
-Not checked yet: the sign of the injection on the transistors, which waits for
-the test_mode bench, and timing with delays in the netlist simulation. The
-testbench also passed on the routed netlist in a zero-delay run outside CI.
+The test_mode bench checks the sign of the injection and TDO on the
+transistors, with the RTL in d_cosim driving the kit's buffers. Its results
+are in doc/channel.rst. Not checked yet: timing with delays in the netlist
+simulation. The testbench also passed on the routed netlist in a zero-delay
+run outside CI.

@@ -401,3 +401,39 @@ N+ area partly beyond 20 um
    tie. We read the rule as the specification states it, so every part of the
    area must lie within 20 um of a tie in a straight line. An N+ area reaching
    from 18.5 um to 20.5 um from a tie passes the kit's LU.b and fails ours.
+
+Test mode
+---------
+
+Two controllers in one deck
+   The startup bench holds two channels, so two d_cosim instances of the
+   controller. With the same irreversible place (d_cosim's default of 1)
+   ngspice warned of a duplicate value and crashed. Each channel now passes
+   its own place (``controller=2`` for the second). With two places the run
+   finished, but a controller with TEN high beside one in reset missed some of
+   its output changes, because vlnggen's shim keeps the last outputs of every
+   instance in one static table. In the startup bench both are in reset, and
+   the test_mode bench has a single channel.
+
+A controller library that failed to load
+   With build/cosim missing, d_cosim printed that it failed to load the
+   library and ngspice ran to the end with the controller's outputs low. No
+   channel bench would have noticed, because TEN is low in all but test_mode.
+   signoff voids such a run, as it does any run that prints the message
+   (seen on reset_current).
+
+Test-mode gain above the signal-path gain
+   At tt the test mode reads 2.49% more gain than the signal path, after the
+   4 R_s Cin / T correction, with the extracted chopper_in, and 0.98% more
+   with every cell from its schematic (``--schematic``). Two runs of the
+   test_mode deck on the schematic with changed copies of the fixture and the
+   controller (not kept) split this up. With 1 Ohm electrodes in place of
+   10 kOhm it read 0.14%. The electrodes thus cost the signal path 0.845%,
+   as the correction has it to 0.001%, and the rest does not come from them. With
+   d_cosim's delay at 50 ns in place of 0.5 ns it read -1.60%, so the figure
+   falls by 0.035% for each ns that the injection comes later. The injection
+   switches about 3 ns after the CLK edge, while PH1, PN1 and PO1 close
+   11.5 ns after it (a short run at tt, schematic), so the injection is ahead
+   of the chopper. How much of the 0.98% that explains was not measured. The
+   extracted chopper_in adds 0.505 fF from each Ctest bottom plate to its OTA
+   input, 1.24% of Ctest, which accounts for most of the rest.

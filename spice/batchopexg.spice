@@ -1,6 +1,10 @@
 * batchopexg channel
 
-.subckt batchopexg INP INN OUTP OUTN CLK EN IBIAS VTEST INJP INJN VDD VSS
+.include test_controller.spice
+
+* A second channel in one deck passes controller=2 (see test_controller.spice).
+.subckt batchopexg INP INN OUTP OUTN CLK EN IBIAS VTEST TEN TDI TDO VDD VSS controller=1
+xcontroller CLK TEN TDI TDO INJP INJN VDD VSS test_controller index={controller}
 xclock CLK EN BIASOK PH1 PH1B PH2 PH2B PN1 PN1B PN2 PN2B PO1 PO1B PO2 PO2B RST VDD VSS clock_gen
 xcore INP INN OUTP OUTN PH1 PH1B PH2 PH2B PN1 PN1B PN2 PN2B PO1 PO1B PO2 PO2B RST BIASOK IBIAS VTEST INJP INJN
 + XP XN XP XN YP YN CMC CMC VDD VSS batchopexg_core

@@ -192,3 +192,61 @@ def test_fullscale_long_level_and_drift(tmp_path, capsys):
     assert float(figures["gain_db"]) == pytest.approx(40, abs=1e-3)
     assert float(figures["input_cm_mv"]) == pytest.approx(2 + 0.4 * (10 - 0.1), rel=1e-3)
     assert float(figures["input_cm_drift_mv_per_ms"]) == pytest.approx(0.4, rel=1e-3)
+
+
+def write_test_mode(path, plus, minus, signal=0.1, tdo_low=None, stop=984e-6):
+    t = np.linspace(0, stop, 49201)
+    ripple = 2e-3 * np.sin(2 * np.pi * 50e3 * t)
+    out = np.select([t < 604e-6, t < 884e-6], [minus, plus], signal) + ripple
+    tdo = np.where(t < 210e-6, 0.0, 1.2)
+    if tdo_low is not None:
+        tdo[(t > tdo_low[0]) & (t < tdo_low[1])] = 0.0
+    write_table(path, {"time": t, "out": out, "in": np.where(t < 884e-6, 0.0, 1e-3), "tdo": tdo,
+                       "supply": np.full_like(t, 1.2), "test": np.full_like(t, 0.1),
+                       "unit_cap": np.full_like(t, 40e-15)})
+
+
+def injection_levels(gain, offset):
+    """Plus and minus outputs for a test-mode gain and an input offset."""
+    electrode_loss = 1 + 4 * 10e3 * 104 * 40e-15 / 20e-6
+    swing = gain * 2 * 0.1 / 104 * electrode_loss
+    return gain * offset + swing / 2, gain * offset - swing / 2
+
+
+def test_test_mode_known_answer(tmp_path, capsys):
+    plus, minus = injection_levels(101.0, 2e-6)
+    write_test_mode(tmp_path / "test_mode.dat", plus, minus)
+    code, out = run("test_mode", tmp_path, capsys)
+    assert code == 0
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+    assert figures["gain_error_pct"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["offset_uv"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(101), abs=1e-4)
+    assert figures["signal_gain_db"] == pytest.approx(40, abs=1e-4)
+    assert figures["unit_cap_ff"] == pytest.approx(40)
+
+
+def test_test_mode_swapped_injection_reads_negative(tmp_path, capsys):
+    plus, minus = injection_levels(101.0, 2e-6)
+    write_test_mode(tmp_path / "test_mode.dat", minus, plus)
+    code, out = run("test_mode", tmp_path, capsys)
+    assert code == 0
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+    assert figures["gain_error_pct"] == pytest.approx(-201.0, abs=1e-3)
+    assert figures["offset_uv"] == pytest.approx(-2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("low", [(500e-6, 501e-6), (790e-6, 804e-6)])
+def test_test_mode_refused_frame_fails(tmp_path, capsys, low):
+    plus, minus = injection_levels(101.0, 0.0)
+    write_test_mode(tmp_path / "test_mode.dat", plus, minus, tdo_low=low)
+    assert run("test_mode", tmp_path, capsys) == (1, "")
+
+
+def test_test_mode_missing_garbled_or_short_fails(tmp_path, capsys):
+    assert run("test_mode", tmp_path, capsys) == (1, "")
+    (tmp_path / "test_mode.dat").write_text((CASES / "garbled_test_mode.dat").read_text())
+    assert run("test_mode", tmp_path, capsys) == (1, "")
+    plus, minus = injection_levels(101.0, 0.0)
+    write_test_mode(tmp_path / "test_mode.dat", plus, minus, stop=900e-6)
+    assert run("test_mode", tmp_path, capsys) == (1, "")
