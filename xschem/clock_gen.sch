@@ -821,3 +821,9 @@ N 3420 3680 3520 3680 {}
 N 3520 3680 3520 3800 {}
 N 3420 3400 3480 3400 {}
 C {lab_pin.sym} 3480 3400 0 1 {name=l61 lab=run}
+C {lab_pin.sym} 1580 3680 0 0 {name=l201 lab=clear}
+C {lab_pin.sym} 1800 3650 0 1 {name=l202 lab=release}
+C {lab_pin.sym} 1920 3150 0 1 {name=l203 lab=trigger_up}
+C {lab_pin.sym} 1920 3650 0 1 {name=l204 lab=trigger_down}
+C {lab_pin.sym} 2620 3430 0 1 {name=l205 lab=release_bar}
+C {lab_pin.sym} 2820 3150 0 1 {name=l206 lab=release_again}
