@@ -159,9 +159,10 @@ TDO must stay high throughout both reads, or the run gives no figure. The
 minus frame comes first, so that start-up and the frame share the first
 200 us. The step to plus is the largest (200 mV at the output) and is given
 11 periods. Plus comes before the signal path, whose output differs from it
-by less than 2 mV, so the last step is small. TEN falls as the DC input
-arrives, so the end of the injection and the new input nearly cancel. The
-post (``python3 -m batchopexg.post test_mode``) takes Cin/104 from one
+by less than 2 mV, so the last step is small and the run is 120 us shorter
+than with plus first (doc/design_notes.rst, Test mode). TEN falls as the DC
+input arrives, so the end of the injection and the new input nearly cancel.
+The post (``python3 -m batchopexg.post test_mode``) takes Cin/104 from one
 cap_cmim unit that the deck charges at 1 V/us at the run's corner, and
 prints gain_error_pct (test gain against the signal-path gain), offset_uv,
 both gains in dB and the unit capacitance.
@@ -186,28 +187,28 @@ cells from their schematics:
      - 40.289 dB
      - 40.075 dB
      - 40.61 fF
-     - 249 s
+     - 257 s
    * - ss_hot
      - 2.01
      - -0.53
      - 40.138 dB
      - 39.966 dB
      - 44.60 fF
-     - 224 s
+     - 238 s
    * - ss_cold
      - 2.08
      - -0.71
      - 40.170 dB
      - 39.991 dB
      - 44.58 fF
-     - 231 s
+     - 242 s
    * - ff_cold
      - 2.35
      - -0.12
      - 40.327 dB
      - 40.125 dB
      - 36.62 fF
-     - 249 s
+     - 261 s
 
 Every frame was accepted and the injection had the right sign at every
 corner. The test gain reads 2.0 to 2.5% above the signal path, outside the
@@ -217,9 +218,12 @@ Ctest) from each Ctest bottom plate to its OTA input. On the schematic the
 figure is 0.98%, and it depends on when the injection switches against the
 input chopper (doc/design_notes.rst, Test mode).
 
+CPU is the time of one single-threaded run, with a second run beside it.
 The reads are not fully settled. From the trend of the last three periods
-of each window, full settling would raise the figures by up to 0.11%
-(ss_hot), and by 0.04% at tt.
+of each window, full settling would raise gain_error_pct by up to 0.11%
+(ss_hot), and by 0.04% at tt. offset_uv is half the sum of two reads, so
+their settling moves it by up to about 0.5 uV. The deck with plus first
+read -0.53 uV at tt.
 
 Changes to the planned leaf ports
 ---------------------------------

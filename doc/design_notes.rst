@@ -422,6 +422,14 @@ A controller library that failed to load
    signoff voids such a run, as it does any run that prints the message
    (seen on reset_current).
 
+Frame order in the test_mode bench
+   A tester would send plus first. In the bench that puts a 200 mV step
+   before the signal-path read, which needs 11 periods to settle, so the run
+   is 1104 us in place of 984 us. That deck also stopped at ss_cold with
+   "timestep too small" at node inp at 85.5 us, at the release of reset
+   (timestep_inp in signoff/pending); it read 2.49%, 2.05% and 2.35% at tt,
+   ss_hot and ff_cold. The bench sends minus first.
+
 Test-mode gain above the signal-path gain
    At tt the test mode reads 2.49% more gain than the signal path, after the
    4 R_s Cin / T correction, with the extracted chopper_in, and 0.98% more
@@ -429,11 +437,12 @@ Test-mode gain above the signal-path gain
    test_mode deck on the schematic with changed copies of the fixture and the
    controller (not kept) split this up. With 1 Ohm electrodes in place of
    10 kOhm it read 0.14%. The electrodes thus cost the signal path 0.845%,
-   as the correction has it to 0.001%, and the rest does not come from them. With
-   d_cosim's delay at 50 ns in place of 0.5 ns it read -1.60%, so the figure
-   falls by 0.035% for each ns that the injection comes later. The injection
-   switches about 3 ns after the CLK edge, while PH1, PN1 and PO1 close
-   11.5 ns after it (a short run at tt, schematic), so the injection is ahead
-   of the chopper. How much of the 0.98% that explains was not measured. The
-   extracted chopper_in adds 0.505 fF from each Ctest bottom plate to its OTA
-   input, 1.24% of Ctest, which accounts for most of the rest.
+   as the correction has it to 0.001%, and the rest does not come from them.
+   With d_cosim's delay at 50 ns in place of 0.5 ns it read -1.60%, so the
+   figure falls by 0.035% for each ns that the injection comes later. The
+   injection switches about 3 ns after the CLK edge, while PH1, PN1 and PO1
+   close 11.5 ns after it (a short run at tt, schematic), so the injection is
+   ahead of the chopper. How much of the 0.98% that explains was not
+   measured. The extracted chopper_in adds 0.505 fF from each Ctest bottom
+   plate to its OTA input, 1.24% of Ctest, which accounts for most of the
+   rest.
