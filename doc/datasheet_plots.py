@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from batchopexg import measure  # noqa: E402
+from batchopexg import measure, model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 IMAGES = ROOT / "doc" / "images"
@@ -32,6 +32,22 @@ def startup(run):
     axes.set_title("Start-up with 2.5 mV in, tt", fontsize=10)
     axes.legend(fontsize=8, loc="lower right")
     save(figure, "startup.png")
+
+
+def gain(run):
+    figure, axes = plt.subplots(figsize=(5, 3))
+    frequency = np.logspace(-1, 4, 200)
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        parameters = model.load(run / "model" / corner / "model_parameters.json")
+        axes.semilogx(frequency, [model.db(model.gain(parameters, f)) for f in frequency], label=corner)
+    axes.axhspan(39.5, 40.5, color="0.9", label="39.5 to 40.5 dB")
+    axes.axvline(1e3, color="0.6", linewidth=0.8)
+    axes.set_ylim(36, 41)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title("Closed-loop gain, model with block parameters", fontsize=10)
+    axes.legend(fontsize=8, loc="lower left")
+    save(figure, "gain.png")
 
 
 def noise(run, corner):
@@ -59,6 +75,7 @@ def save(figure, name):
 
 def main(argv):
     run = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "batchopexg" / "spec"
+    gain(run)
     startup(run)
     noise(run, "ss_hot")
     return 0
