@@ -405,6 +405,18 @@ N+ area partly beyond 20 um
 Test mode
 ---------
 
+The channel with the controller
+   With TEN low the controller's outputs stay low. tran_dc at tt read the
+   same gain to 2 ppm (100.8098 before, 100.8096 after) and 0.3 nA more
+   supply current, with 13 more time points than the 19,275 before and about
+   2 s more CPU in 145 s (signoff sim tran_dc, 2026-12-25, two runs side by
+   side). The extra time points move the stops at the release of reset, and
+   so did the labels put back on clock_gen's release nets, which reorder the
+   matrix. In the CI run that followed both, no tran_offset sample stopped,
+   while cmrr sample 14 stopped at 5.4 us in the supply ramp, psrr samples
+   4, 5 and 16 at 62.9 to 64.4 us and tran_dc_fullscale at ff_cold at
+   40.6 us (signoff/pending).
+
 Two controllers in one deck
    The startup bench holds two channels, so two d_cosim instances of the
    controller. With the same irreversible place (d_cosim's default of 1)
@@ -446,3 +458,15 @@ Test-mode gain above the signal-path gain
    measured. The extracted chopper_in adds 0.505 fF from each Ctest bottom
    plate to its OTA input, 1.24% of Ctest, which accounts for most of the
    rest.
+
+Drawn schematics
+----------------
+
+Release nets without names
+   The redrawn clock_gen left every unlabelled net as netN, so the model
+   bench's clock deck, which holds the release ramp at VDD by its name to
+   start the phases at once, drove a node that no longer existed, and RST
+   never fell ("RST is high in the last two periods"). The nets of the
+   release path (clear, release, trigger_up, trigger_down, release_bar,
+   release_again) carry labels again. The netlist is otherwise the same
+   device for device.
