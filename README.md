@@ -23,7 +23,38 @@ The pictures are written by doc/layout_png.py from build/layout after `make layo
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from `signoff run signoff/batchopexg.toml` inside `.ci/run` on a fresh clone on 2026-12-26 (build/signoff/batchopexg/spec/table.md of that run) and, for the last three rows, from `signoff run signoff/core.toml` on a clean clone the same day. ota, cmfb and chopper_in are simulated from their extracted layouts (capacitance only) and clock_gen, cap_network, chopper_out and lowpass from their schematics, labelled "extracted core" below. signoff's table says "met on the schematic" for these rows, because kind models names every transistor figure so, while its notes list only the undrawn cells as simulated without a layout. The white floor is an estimate from .noise of the unchopped loop, as ngspice has no periodic noise analysis. The test-mode controller runs from its RTL in d_cosim inside every channel bench.
+
+| Row | Limit | Figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| DC gain, 1 mV in (function_tt) | 39.5 to 40.5 dB | 40.07 dB | tt | extracted core | met |
+| DC gain, 1 mV in (function) | 39.5 to 40.5 dB | 39.96 to 40.13 dB | all four | extracted core | met |
+| gain at 1 kHz, 2 mVpp | 39.5 to 40.5 dB | 39.80 to 40.05 dB | all four | extracted core | met |
+| white noise floor (estimate) | at most 60 nV/rtHz | 37.1 nV/rtHz | ss_hot | extracted core | met |
+| residual offset, \|mean\| + 3 sigma | at most 50 uV | 0.83 uV | tt, 20 samples | extracted core | met |
+| CMRR at 1 kHz | at least 60 dB | 99.7 dB worst of 19 | tt, 20 samples | extracted core | pending: one sample stops (timestep too small) |
+| PSRR at 1 kHz | at least 60 dB | 96.7 dB worst of 17 | tt, 20 samples | extracted core | pending: three samples stop |
+| OTA loop phase margin | at least 55 deg | 128.9 deg worst | all four | extracted core | met |
+| CMFB loop phase margin | at least 50 deg | 82.7 deg worst | all four | extracted core | met |
+| supply current | at most 60 uA | 40.0 uA | tt | extracted core | met |
+| startup, EN late and EN tied high | at most 500 us | 235.7 us worst | all four | extracted core | met |
+| model gain minus transistor gain | -0.2 to 0.2 dB | -0.050 to +0.024 dB | all four | model and extracted core | met |
+| integrated input noise, 0.5 Hz to 1 kHz (stretch) | at most 2.5 uVrms | 0.90 to 1.18 uVrms | all four | model | met |
+| test-mode gain against signal-path gain (stretch) | -1 to 1 % | 2.01 to 2.49 % | all four | extracted core, controller RTL | missed, pending |
+| controller testbench failures and checks | 0, at least 100 | 0 of 41,649 | | RTL | met |
+| controller outputs unknown after reset | 0 | 0 | | routed netlist | met |
+| controller routing violations, setup and hold slack (5% derate) | 0, at least 0 ns | 0, 4.76 ns, 0.085 ns | slow and fast | routed | met |
+| input DC level (project row) | at most 50 mV | 5.3 mV worst | all four | extracted core | met |
+| input DC level, mismatch (project row) | at most 50 mV | 23.8 mV worst | tt, 20 samples | extracted core | met |
+| electrode current in reset, 300 mV between inputs (project row) | at most 100 nA | 0.69 nA worst | all four | extracted core | met |
+| DC gain, 2.5 mV in (project row) | 39.5 to 40.5 dB | 39.93 to 40.08 dB | tt, ss_hot, ss_cold | extracted core | pending: the ff_cold run stops |
+| startup with 6 mV OTA offset (project row) | at most 500 us | 175.3 us | tt | extracted core | met |
+| model gain at 1 kHz (project row) | 39.5 to 40.5 dB | 39.73 to 40.03 dB | all four | model | met |
+| ota DC gain, cell alone (core.toml) | at least 70 dB | 76.6 to 80.6 dB | tt, ss_cold, ff_cold | extracted ota | met |
+| cmfb VCM over VDD (core.toml) | 0.54 to 0.56 | 0.550 | tt, ss_cold, ff_cold | extracted cmfb | met |
+| input switch on-resistance (core.toml) | at most 2 kOhm | 1.31 kOhm worst | tt, ss_cold, ff_cold | extracted chopper_in | met |
+
+signoff/core.toml runs the kit's DRC and LVS on the three drawn cells (clean and matched) and its planted layout fault is caught; the four faults of batchopexg.toml were caught in the same CI run. The whole `.ci/run` took CI8_TIME on 8 cores, over the 30 minutes aimed for. signoff/pending says why each pending row is open, doc/crossings.rst holds the runs outside CI, and doc/datasheet.rst is the datasheet.
 
 ## Using it
 
@@ -38,6 +69,7 @@ RESULTS_TABLE
 | `make controller-reset` | the controller routed again into build/controller_reset, then its netlist in Icarus through a reset: prints the outputs left unknown |
 | `make crossings` | the runs outside CI (crossing corners, input DC level over mismatch at ss_cold, overload, input common mode, 10 ms at full scale), recorded in doc/crossings.rst |
 | `make check` | what CI runs: netlists, pytest, the drawn cells and their layout rules, then `signoff run` on every configuration in signoff/ |
+| `python3 doc/datasheet_plots.py` | the datasheet's plots from the waveforms of the last `signoff run` (needs matplotlib, requirements-doc.txt) |
 
 The project needs xschem, ngspice 45, Magic, KLayout, Icarus Verilog, Verilator with a C++ compiler, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and KLayout's Python module (requirements.txt), and `signoff`, the sign-off tool. `.ci/run` installs the Python packages and checks that the rest is present. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, signoff/pending, which also lists every part of the specification that is not built yet.
 
@@ -56,4 +88,4 @@ The project needs xschem, ngspice 45, Magic, KLayout, Icarus Verilog, Verilator 
 | signoff/ | the sign-off configurations (batchopexg.toml for the channel, core.toml for the drawn cells), the locked limits and the pending list |
 | crossings/ | the configuration of the runs outside CI |
 | tests/ | pytest for the measurement code and the model, its cases, the planted faults, and the controller's testbench and reset test (tests/controller/) |
-| doc/ | the channel, the test-mode controller, the model, the design review table, the design notes, the runs outside CI and the layout pictures |
+| doc/ | the datasheet, the channel, the test-mode controller, the model, the design review table, the design notes, the runs outside CI, and the scripts that draw the pictures in doc/images |
