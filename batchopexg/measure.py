@@ -150,6 +150,24 @@ def phase_margin(frequency, loop_gain):
     return 180.0 + crossing_phase
 
 
+def power_spectrum(frequency, density):
+    """Power density at any frequency inside the data, interpolated on log-log axes from V/rtHz samples."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if len(frequency) < 2 or len(frequency) != len(density):
+        raise MeasureError("noise data is missing")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("noise data is garbled")
+
+    def spectrum(at):
+        at = np.asarray(at, dtype=float)
+        if at.min() < frequency[0] * (1 - 1e-9) or at.max() > frequency[-1] * (1 + 1e-9):
+            raise MeasureError(f"noise data does not reach {at.min():g} to {at.max():g} Hz")
+        return np.exp(np.interp(np.log(at), np.log(frequency), np.log(density ** 2)))
+
+    return spectrum
+
+
 def harmonic_noise(frequency, density, chop_frequency, highest=15):
     """White floor of a chopped amplifier from its unchopped input noise.
 
@@ -157,18 +175,10 @@ def harmonic_noise(frequency, density, chop_frequency, highest=15):
     sqrt(sum over odd k <= highest of 8 / (pi^2 k^2) S(k f_chop)), with S the
     power density interpolated on a log-log scale.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if len(frequency) < 2 or len(frequency) != len(density):
-        raise MeasureError("noise data is missing")
-    if not np.all(np.isfinite(density)) or np.any(density <= 0) or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("noise data is garbled")
-    harmonics = np.arange(1, highest + 1, 2) * chop_frequency
-    if harmonics[0] < frequency[0] * (1 - 1e-9) or harmonics[-1] > frequency[-1] * (1 + 1e-9):
-        raise MeasureError("noise data does not cover the chopper harmonics")
-    log_density = np.interp(np.log(harmonics), np.log(frequency), np.log(density ** 2))
-    weights = 8 / (math.pi ** 2 * (np.arange(1, highest + 1, 2) ** 2))
-    return math.sqrt(np.sum(weights * np.exp(log_density)))
+    orders = np.arange(1, highest + 1, 2)
+    power = power_spectrum(frequency, density)(orders * chop_frequency)
+    weights = 8 / (math.pi ** 2 * orders ** 2)
+    return math.sqrt(np.sum(weights * power))
 
 
 def worst(values, key=abs):

@@ -6,6 +6,8 @@ import math
 
 import numpy as np
 
+from batchopexg import measure
+
 BOLTZMANN = 1.380649e-23
 CHOP_PERIOD = 20e-6
 CHOP_FREQUENCY = 1 / CHOP_PERIOD
@@ -130,20 +132,18 @@ def fold(spectrum, chop_frequency=CHOP_FREQUENCY, highest=15):
 
 def measured_spectrum(frequency, density):
     """Power density interpolated on log-log axes, from V/rtHz samples."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if len(frequency) < 2 or len(frequency) != len(density):
-        raise ModelError("the noise spectrum is missing")
-    if not np.all(np.isfinite(density)) or np.any(density <= 0) or np.any(np.diff(frequency) <= 0):
-        raise ModelError("the noise spectrum is garbled")
+    try:
+        spectrum = measure.power_spectrum(frequency, density)
+    except measure.MeasureError as error:
+        raise ModelError(f"the noise spectrum: {error}") from error
 
-    def spectrum(at):
-        at = np.asarray(at, dtype=float)
-        if at.min() < frequency[0] * (1 - 1e-9) or at.max() > frequency[-1] * (1 + 1e-9):
-            raise ModelError(f"the noise spectrum does not reach {at.min():g} to {at.max():g} Hz")
-        return np.exp(np.interp(np.log(at), np.log(frequency), np.log(density ** 2)))
+    def checked(at):
+        try:
+            return spectrum(at)
+        except measure.MeasureError as error:
+            raise ModelError(f"the noise spectrum: {error}") from error
 
-    return spectrum
+    return checked
 
 
 def ota_noise(p):
