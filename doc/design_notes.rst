@@ -16,6 +16,14 @@ Netlists with every device missing
    wrote "IS MISSING" for every device. The Makefile now pins the kit with
    ``override`` and refuses any netlist that holds "IS MISSING".
 
+LVS netlists missing in CI
+   signoff/core.toml reads build/xschem/lvs/, which only ``make lvs-netlist``
+   wrote, and ``make check`` never called it. Locally an old copy hid this,
+   so the first fresh-clone CI run with the drawn core failed LVS, extraction
+   and all three cell rows. ``make netlist`` now writes the LVS netlists too.
+   The same run found cell_ota.sp still wiring the PRB2 port that the ota had
+   lost, and two fault patches carrying it in their context.
+
 Operating point of the whole channel
    With clock_gen's flip-flops in the circuit the DC operating point failed
    after gmin and source stepping. Every transient bench now starts from a
