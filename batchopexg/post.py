@@ -18,8 +18,8 @@ CHOP_FREQUENCY = 1 / CHOP_PERIOD
 NOMINAL_GAIN = 100.0
 
 # run lengths of the decks; a run that stopped early gives no figure
-STOP = {"tran_dc": 600e-6, "tran_dc_fullscale": 600e-6, "tran_gain": 1.3e-3, "tran_offset": 400e-6,
-        "cmrr": 1.3e-3, "psrr": 1.3e-3, "startup": 600e-6, "startup_offset": 600e-6, "reset_current": 60e-6,
+STOP = {"tran_dc": 600e-6, "tran_dc_fullscale": 600e-6, "tran_gain": 1.3e-3, "tran_offset": 300e-6,
+        "cmrr": 1.1e-3, "psrr": 1.1e-3, "startup": 600e-6, "startup_offset": 600e-6, "reset_current": 60e-6,
         "overload": 1.5e-3, "common_mode": 2.3e-3, "fullscale_long": 10e-3, "test_mode": 984e-6}
 
 # what ngspice prints when its .op failed and it took the end of a short
@@ -65,16 +65,20 @@ def tran_offset(folder):
 
 
 def _rejection(folder, bench, disturbance):
-    data = measure.read_table(os.path.join(folder, f"{bench}.dat"), ["time", "out", "in", disturbance])
+    """Nominal gain over the gain from the disturbance to the output, at 1 kHz.
+
+    The disturbance starts at 100 us, after the release of reset, and the
+    window is one period of it from there. The channel's own gain is held to
+    within 0.5 dB of the nominal 40 dB by the gain rows.
+    """
+    data = measure.read_table(os.path.join(folder, f"{bench}.dat"), ["time", "out", disturbance])
     t, stop = data["time"], STOP[bench]
     start = stop - 1e-3
-    signal_gain = (measure.fourier(t, data["out"], 2e3, start, stop)
-                   / measure.fourier(t, data["in"], 2e3, start, stop))
     disturbance_gain = (measure.fourier(t, data["out"], 1e3, start, stop)
                         / measure.fourier(t, data[disturbance], 1e3, start, stop))
     if abs(disturbance_gain) == 0:
         raise measure.MeasureError(f"{bench}: no response to the disturbance at all")
-    return 20 * math.log10(abs(signal_gain) / abs(disturbance_gain))
+    return 20 * math.log10(NOMINAL_GAIN / abs(disturbance_gain))
 
 
 def cmrr(folder):

@@ -1,5 +1,10 @@
 * channel in its chopped bench: electrodes, clock, bias and loads
 
+* KLU in place of Sparse: 8% less time in a transient of the channel, the
+* same figures (doc/design_notes.rst). The static benches keep Sparse, since
+* ngspice's noise analysis takes no KLU.
+.option klu
+
 .subckt chopped_bench ELP ELN INP INN CLK IBIAS OUTP OUTN
 
 * 10 kOhm electrodes, input pads with their ESD and wiring

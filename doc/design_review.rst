@@ -61,8 +61,8 @@ First review
    * - R6
      - The CPU estimates had no slack.
      - costs margin
-     - cmrr and psrr run 1.3 ms with the Fourier sum over the last 1 ms, and
-       tran_offset runs 0.4 ms.
+     - cmrr and psrr run 1.1 ms with the Fourier sum over the last 1 ms, from
+       100 us, and tran_offset runs 0.3 ms.
      - wall time of each step, printed by .ci/run
    * - R7
      - The outputs were specified at VOCM +- 0.25 V while the headroom allows

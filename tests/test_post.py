@@ -57,7 +57,7 @@ def test_tran_gain_of_half_gain(tmp_path, capsys):
 
 
 def test_tran_offset(tmp_path, capsys):
-    t = np.linspace(0, 400e-6, 20001)
+    t = np.linspace(0, 300e-6, 15001)
     write_table(tmp_path / "tran_offset.dat", {"time": t, "out": np.full_like(t, -2e-3)})
     code, out = run("tran_offset", tmp_path, capsys)
     assert code == 0
@@ -65,19 +65,36 @@ def test_tran_offset(tmp_path, capsys):
 
 
 def test_cmrr_and_psrr(tmp_path, capsys):
-    t = np.linspace(0, 1.3e-3, 26001)
-    differential = 0.5e-3 * np.sin(2 * np.pi * 2e3 * t)
+    t = np.linspace(0, 1.1e-3, 22001)
     disturbance = 0.05 * np.sin(2 * np.pi * 1e3 * t)
-    for leak, expected in ((1e-3, 100.0), (2e-3, 100 - 20 * math.log10(2))):
-        output = 100 * differential + leak * disturbance
-        write_table(tmp_path / "cmrr.dat", {"time": t, "out": output, "in": differential,
-                                            "common": 0.6 + disturbance})
-        write_table(tmp_path / "psrr.dat", {"time": t, "out": output, "in": differential,
-                                            "supply": 1.2 + disturbance})
+    for leak, expected in ((1e-3, 100.0), (2e-3, 100 - 20 * math.log10(2)), (-1e-3, 100.0)):
+        output = 2e-3 + leak * disturbance
+        write_table(tmp_path / "cmrr.dat", {"time": t, "out": output, "common": 0.6 + disturbance})
+        write_table(tmp_path / "psrr.dat", {"time": t, "out": output, "supply": 1.2 + disturbance})
         for bench in ("cmrr", "psrr"):
             code, out = run(bench, tmp_path, capsys)
             assert code == 0
             assert float(out.split("=")[1]) == pytest.approx(expected, abs=0.01)
+
+
+def test_rejection_reads_only_its_window(tmp_path, capsys):
+    # a 1 kHz tone before 100 us, ten times larger, is outside the window
+    t = np.linspace(0, 1.1e-3, 22001)
+    disturbance = 0.05 * np.sin(2 * np.pi * 1e3 * t)
+    early = np.where(t < 100e-6, 1e-2, 1e-3) * disturbance
+    write_table(tmp_path / "cmrr.dat", {"time": t, "out": early, "common": 0.6 + disturbance})
+    code, out = run("cmrr", tmp_path, capsys)
+    assert code == 0
+    assert float(out.split("=")[1]) == pytest.approx(100.0, abs=0.05)
+
+
+def test_rejection_without_response_fails(tmp_path, capsys):
+    t = np.linspace(0, 1.1e-3, 22001)
+    disturbance = 0.05 * np.sin(2 * np.pi * 1e3 * t)
+    write_table(tmp_path / "cmrr.dat", {"time": t, "out": np.zeros_like(t), "common": 0.6 + disturbance})
+    code, out = run("cmrr", tmp_path, capsys)
+    assert code != 0
+    assert "cmrr_db" not in out
 
 
 def test_stb_ota_takes_worst_dc_in_both_orders(tmp_path, capsys):
