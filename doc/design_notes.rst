@@ -332,6 +332,86 @@ Cost of a transient
    39.845 dB at tt and ss_cold, two periods 39.965 and 39.845 dB
    (signoff sim tran_gain, 2026-12-25).
 
+trtol 1 in every deck with the controller
+   ngspice lowers trtol from its default of 7 to 1 in any deck that holds
+   XSPICE devices unless ``xtrtol`` is set, and says so only when it changes
+   the value. Since the test-mode controller came into the channel through
+   d_cosim and its bridges, every transient ran at trtol 1 whatever the
+   options said: over the first 130 us of the 60 tt mismatch decks of cmrr,
+   psrr and tran_offset, the decks with and without ``trtol=1`` wrote the
+   same 239,157 rows and the same 4 of them stopped. The whole CI run
+   without trtol above came before the controller. With ``set xtrtol=7``
+   the same decks write 162,079 rows (32% fewer) and 5 stop, all at the
+   release of reset (62.9 to 65.0 us). reltol
+   1e-3 gave 5 stops, reltol 3e-4 gave 4 and KLU 3, each in other decks: the
+   rate of about one run in fifteen over the first 130 us does not follow
+   these settings at tt. itl4 at 20, 50 and 100 gave the very steps of the
+   default 10: ngspice raises any limit under 100 to 100. (Characterisation
+   runs, 2026-12-26; none kept.)
+   A whole CI run with trtol 7 (2026-12-26) then lost 12 of about 130
+   transients at the release of reset, among them tran_dc at ss_cold and
+   ss_hot and the model bench at ss_cold and ss_hot, so the model's planted
+   fault could not be judged. Over 80 decks of that run (first 150 us, below)
+   trtol 7 stopped 10, trtol 3 stopped 6 and trtol 1 stopped 6, with 429,
+   504 and 633 time points in a steady chopping period. The benches run at
+   trtol 3 (``set xtrtol=3``).
+
+KLU in the transient benches
+   The first 100 us of tran_offset at tt (sample 1, trtol 7) took 19.9 s with
+   KLU and 21.6 s with Sparse over the same 2689 time points; 90% of either is
+   the loading of the devices. tran_dc at tt read 40.0694 dB and 40.043 uA
+   with KLU, against 40.07 dB and 40.040 uA in the CI run before it. ngspice's
+   noise analysis refuses KLU, and with KLU the .op of the noise bench went
+   through gmin and source stepping, so only benches/fixture_chopped.spice
+   sets it. With KLU and trtol 7, 1 of the 60 decks above stopped.
+   (Characterisation runs, 2026-12-26; none kept.)
+
+CMRR read at the start-up of its reference tone
+   cmrr and psrr drove a 2 kHz differential tone beside the 1 kHz
+   disturbance, to take each sample's own gain in the same run. Its output
+   (50 mV) is about a thousand times the response to the disturbance, and
+   what was left of its start-up leaked into the 1 kHz bin: over one 1 ms
+   period, sample 1 at tt read 92.9 dB with the window from 0.15 ms and
+   105.2 dB with it from 0.3 ms, and PSRR moved between 93.8 and 106.6 dB.
+   With no tone, the disturbance from 100 us and the output referred to the
+   input by the nominal gain of 100, the same sample read 111.1 to 112.9 dB
+   (CMRR) and 109.4 to 112.4 dB (PSRR) for windows from 0.1 to 0.3 ms; with
+   a 25 uV tone the reading settled from 0.2 ms. The benches now drive no
+   tone, start the disturbance at 100 us and take one period from there, so
+   a run is 1.1 ms in place of 1.3 ms. The gain rows hold the channel's gain
+   within 0.5 dB of the nominal 40 dB, which bounds the error of the
+   nominal gain. (Characterisation runs at tt, trtol 7, 2026-12-26.)
+
+Release of reset against the stops
+   Before a stop, every rhigh and rppd prints the r3_cmc warning "V(i1,c)
+   voltage is greater than specified by vmax": the whole Newton iterate
+   leaves the supply range at once, as when the update of a nearly singular
+   system blows up, not one device's overflow. With trtol 7 and KLU, 10 of
+   80 decks of the CI run of 2026-12-26 stopped in their first 150 us (the
+   tt mismatch decks of cmrr, psrr and tran_offset and the corner decks of
+   tran_dc, tran_gain, tran_dc_fullscale, startup and test_mode), all at the
+   release of reset. Tried on those decks, none kept:
+
+   * one unit (1 pF) on release_bar in place of 40 fF, to slow the snap: 6
+     of the 7 decks that stopped in that CI run passed, and 16 of the 80
+     stopped, at the release;
+   * the kit's flip-flop (sg13g2_dfrbp_1) sampling the ramp at each rising
+     CLK edge in place of the Schmitt trigger, so that RST falls at a clock
+     edge: 6 of 80, two in the supply ramp (4.6 and 5.3 us) and four at
+     ss_cold at 64.0 us, while the flip-flop's master latch was open and the
+     ramp crossed its threshold; tran_dc at tt read 40.0697 dB;
+   * three of those flip-flops as a shift register of ones, with no ramp:
+     most decks stopped in the supply ramp (5.1 us), as the latches came up;
+   * gmin 1e-10 and 1e-9: the same stops at the same times; the trapezoidal
+     method: 10 of 80, three of them in the supply ramp; gear with maxord 1:
+     ngspice aborts ("corrupted size vs. prev_size").
+
+Length of the offset run
+   tran_offset averages its last 200 us. In the 20 samples of the CI run of
+   2026-12-26 (400 us runs), the average from 100 to 300 us is within
+   0.25 uV of the one from 200 to 400 us (sample 5: -0.60 and -0.36 uV),
+   against a limit of 50 uV, so the run is 300 us.
+
 The drawn core
 --------------
 
