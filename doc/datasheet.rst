@@ -144,7 +144,8 @@ Every figure comes from ``signoff run signoff/batchopexg.toml`` inside
 spec/values.csv of that run, under build/signoff/batchopexg). "Extracted
 core" means ota, cmfb and chopper_in from their extracted layouts
 (capacitance only) and the other cells from their schematics. The white floor
-is an estimate from .noise of the unchopped loop. The corners are tt, ss_hot
+is an estimate from .noise of the unchopped loop. CMRR and PSRR refer the
+1 kHz output to the input by the nominal gain of 40 dB. The corners are tt, ss_hot
 (85 C), ss_cold (-20 C, 1.08 V) and ff_cold (-20 C, 1.32 V).
 
 .. list-table::
@@ -162,13 +163,13 @@ is an estimate from .noise of the unchopped loop. The corners are tt, ss_hot
      - extracted core
    * - gain at 1 kHz, 2 mVpp
      - 39.5 to 40.5 dB
-     - 39.80 to 40.05 dB
-     - all four
+     - 39.80 to 40.05 dB (the ss_cold run stops, see below)
+     - tt, ss_hot, ff_cold
      - extracted core
    * - DC gain, 2.5 mV in
      - 39.5 to 40.5 dB
-     - 39.93 to 40.08 dB (the ff_cold run stops, see below)
-     - tt, ss_hot, ss_cold
+     - 39.93 to 40.25 dB
+     - all four
      - extracted core
    * - white noise floor (estimate)
      - at most 60 nV/rtHz
@@ -182,17 +183,17 @@ is an estimate from .noise of the unchopped loop. The corners are tt, ss_hot
      - model
    * - residual offset, abs(mean) + 3 sigma
      - at most 50 uV
-     - 0.83 uV
+     - 0.96 uV, of 18 (two runs stop)
      - tt, 20 samples
      - extracted core
    * - CMRR at 1 kHz
      - at least 60 dB
-     - 99.7 dB, worst of 19 (one run stops)
+     - 104.7 dB, worst of 18 (two runs stop)
      - tt, 20 samples
      - extracted core
    * - PSRR at 1 kHz
      - at least 60 dB
-     - 96.7 dB, worst of 17 (three runs stop)
+     - 105.2 dB, worst of 20
      - tt, 20 samples
      - extracted core
    * - supply current
@@ -202,8 +203,8 @@ is an estimate from .noise of the unchopped loop. The corners are tt, ss_hot
      - extracted core
    * - start-up from EN, output within 2%
      - at most 500 us
-     - 235.7 us
-     - worst of four
+     - 235.7 us (the ss_cold run stops)
+     - worst of tt, ss_hot, ff_cold
      - extracted core
    * - OTA loop phase margin
      - at least 55 deg
@@ -222,12 +223,12 @@ is an estimate from .noise of the unchopped loop. The corners are tt, ss_hot
      - extracted core
    * - model gain minus transistor gain
      - -0.2 to 0.2 dB
-     - -0.050 to +0.024 dB
+     - -0.049 to +0.022 dB
      - all four
      - model and extracted core
    * - test-mode gain against signal-path gain
      - -1 to 1 % (stretch)
-     - 2.01 to 2.49 % (missed)
+     - 2.05 to 2.51 % (missed)
      - all four
      - extracted core, controller RTL
    * - controller timing, 5% derate
@@ -236,9 +237,10 @@ is an estimate from .noise of the unchopped loop. The corners are tt, ss_hot
      - slow and fast
      - routed controller
 
-Some transient runs stop in ngspice with "timestep too small" (5 of about
-130 in that run), so one CMRR sample, three PSRR samples and the full-scale
-run at ff_cold gave no figure. signoff/pending lists them, and
+Some transient runs stop in ngspice with "timestep too small" (6 of about
+130 in that run, all at the release of reset), so two offset samples, two
+CMRR samples and the runs of the 1 kHz gain and of start-up at ss_cold gave
+no figure. signoff/pending lists them, and
 doc/design_notes.rst records what is known of the cause. The test-mode gain
 reads 2 to 2.5% high, mostly from 0.5 fF of coupling from each Ctest bottom
 plate to the OTA input in the drawn chopper_in and from the injection's

@@ -319,18 +319,19 @@ What "timestep too small at node inp" is
    failed run, so the decks do not retry. (Characterisation runs; none kept.)
 
 Cost of a transient
-   At the CI settings a steady chopping period (20 us) takes 633 time points:
-   about 215 in each of its two edge groups, where steps of 10 to 40 ps follow
-   the phase edges for about 2 ns, and 200 set by the 100 ns maximum step.
-   The default trtol gives 432 points and a 1 us maximum step 470, each at the
-   price of the stops above. psrr and cmrr need 1 ms of steady output for one
-   whole period of their 1 kHz disturbance after 300 us of start-up, so each
-   of their 40 runs is 1.3 ms, 280 s on one core, and together they take more
-   than half of the CPU time of CI. tran_gain now runs 1.3 ms in place of
-   2.3 ms and takes its 1 kHz fundamental over one period (the last 1 ms):
-   from the same 2.3 ms runs, one period from 0.3 ms reads 39.962 and
-   39.845 dB at tt and ss_cold, two periods 39.965 and 39.845 dB
-   (signoff sim tran_gain, 2026-12-25).
+   About 90% of a channel transient goes to loading the devices: 2.1 ms per
+   Newton iteration for the kit's PSP models of the 193 MOS of the extracted
+   ota, the 72 of chopper_in, the 22 of cmfb and the 139 of the schematic
+   cells (tran_offset at tt, first 100 us, ngspice's rusage). A steady
+   chopping period (20 us) takes 504 time points at trtol 3: two groups of
+   short steps after each clock edge and after the phase edges that follow
+   it 11 ns later, and 180 points set by the 100 ns maximum step (633 at
+   trtol 1, 429 at trtol 7). psrr and cmrr need one whole period of their
+   1 kHz disturbance, so they take most of the CPU time of CI. tran_gain runs
+   1.3 ms and takes its 1 kHz fundamental over one period (the last 1 ms):
+   from 2.3 ms runs, one period from 0.3 ms reads 39.962 and 39.845 dB at tt
+   and ss_cold, two periods 39.965 and 39.845 dB (signoff sim tran_gain,
+   2026-12-25).
 
 trtol 1 in every deck with the controller
    ngspice lowers trtol from its default of 7 to 1 in any deck that holds
