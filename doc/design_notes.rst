@@ -352,10 +352,10 @@ trtol 1 in every deck with the controller
    A whole CI run with trtol 7 (2026-12-26) then lost 12 of about 130
    transients at the release of reset, among them tran_dc at ss_cold and
    ss_hot and the model bench at ss_cold and ss_hot, so the model's planted
-   fault could not be judged. Over 80 decks of that run (first 150 us, below)
-   trtol 7 stopped 10, trtol 3 stopped 6 and trtol 1 stopped 6, with 429,
-   504 and 633 time points in a steady chopping period. The benches run at
-   trtol 3 (``set xtrtol=3``).
+   fault could not be judged. Over 80 decks of that run (first 150 us, below,
+   all with KLU) trtol 7 stopped 10, trtol 3 stopped 6 and trtol 1 stopped
+   6, with 429, 504 and 633 time points in a steady chopping period. The
+   benches run at trtol 3 (``set xtrtol=3``).
 
 KLU in the transient benches
    The first 100 us of tran_offset at tt (sample 1, trtol 7) took 19.9 s with
@@ -381,7 +381,9 @@ CMRR read at the start-up of its reference tone
    tone, start the disturbance at 100 us and take one period from there, so
    a run is 1.1 ms in place of 1.3 ms. The gain rows hold the channel's gain
    within 0.5 dB of the nominal 40 dB, which bounds the error of the
-   nominal gain. (Characterisation runs at tt, trtol 7, 2026-12-26.)
+   nominal gain. (The readings with the tone are from sample 1 of the CI run
+   of 2026-12-26 before this change, the others from characterisation runs
+   at tt with trtol 7.)
 
 Release of reset against the stops
    Before a stop, every rhigh and rppd prints the r3_cmc warning "V(i1,c)
