@@ -14,7 +14,7 @@ xdut inp inn outp outn clk en ibias 0 0 0 tdo vdd 0 batchopexg
 .control
 set wr_singlescale
 set wr_vecnames
-* the post averages the last 200 us; from 100 us, it reads within 0.3 uV of
+* the post averages the last 200 us; from 100 us, it reads within 0.25 uV of
 * the average from 200 us to 400 us in the 20 samples of a CI run (2026-12-26)
 tran 20n 300u 0 100n uic
 let out = v(outp) - v(outn)

@@ -409,6 +409,19 @@ Release of reset against the stops
      method: 10 of 80, three of them in the supply ramp; gear with maxord 1:
      ngspice aborts ("corrupted size vs. prev_size").
 
+Clock gate on the controller that saved nothing
+   A run of tran_offset at tt with the controller's CLK input tied low took
+   16 s for 100 us against 26 s with CLK, which pointed at the controller's
+   bridges and d_cosim. The controller got the kit's latch clock gate
+   (sg13g2_lgcp_1, GATE from TEN) at transistor level in front of d_cosim;
+   its testbench (0 failures of 41,649 checks, once TEN starts unknown and is
+   driven low), its fault, the reset test and the flow (0 violations, setup
+   4.60 ns, hold 0.083 ns) passed, but the gated channel took 27.8 s for the
+   same 100 us. The fast runs had stopped at 62 to 64 us with "timestep too
+   small", so they never reached their end. The gate was taken out again; a
+   run now counts for timing only if its log shows its last time point.
+   (Characterisation runs, 2026-12-26; none kept.)
+
 Length of the offset run
    tran_offset averages its last 200 us. In the 20 samples of the CI run of
    2026-12-26 (400 us runs), the average from 100 to 300 us is within

@@ -97,6 +97,22 @@ def test_rejection_without_response_fails(tmp_path, capsys):
     assert "cmrr_db" not in out
 
 
+@pytest.mark.parametrize("case", ["missing", "short", "old_header"])
+def test_rejection_missing_short_or_old_table_fails(tmp_path, capsys, case):
+    stop = 0.8e-3 if case == "short" else 1.1e-3
+    t = np.linspace(0, stop, 16001)
+    disturbance = 0.05 * np.sin(2 * np.pi * 1e3 * t)
+    columns = {"time": t, "out": 1e-3 * disturbance}
+    if case == "old_header":
+        columns["in"] = np.zeros_like(t)
+    columns["common"] = 0.6 + disturbance
+    if case != "missing":
+        write_table(tmp_path / "cmrr.dat", columns)
+    code, out = run("cmrr", tmp_path, capsys)
+    assert code == 1
+    assert out == ""
+
+
 def test_stb_ota_takes_worst_dc_in_both_orders(tmp_path, capsys):
     frequency = np.logspace(2, 9, 141)
     loop = 1e5 / (1 + 1j * frequency / 20) / (1 + 1j * frequency / 100e6)
