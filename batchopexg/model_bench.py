@@ -1,4 +1,8 @@
-"""The model bench: block runs, the model on their parameters, and the channel on transistors, at one corner."""
+"""The model bench: block runs, the model on their parameters, and the channel on transistors, at one corner.
+
+With --model-only it stops after the model: the block runs and the model's
+own figures, without the channel's transient.
+"""
 
 import math
 import os
@@ -238,7 +242,13 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def main():
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments not in ([], ["--model-only"]):
+        print(f"model bench: unknown arguments {arguments}; the only one is --model-only", file=sys.stderr)
+        return 2
+    with_transistors = not arguments
+
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -260,17 +270,19 @@ def main():
         parameters = model.load(folder / "model_parameters.json")
         figures = model.figures(parameters)
         blocks = cpu_seconds()
-        measured, ripple = transistors(folder, header, netlist)
+        if with_transistors:
+            measured, ripple = transistors(folder, header, netlist)
     except (BenchError, model.ModelError, measure.MeasureError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    figures["transistor_gain_db"] = measured
-    figures["transistor_ripple_uv"] = ripple * 1e6
-    figures["gain_error_db"] = figures["model_dc_gain_db"] - measured
     figures["skew_ns"] = clock["skew"] * 1e9
     figures["block_cpu_s"] = blocks
-    figures["transistor_cpu_s"] = cpu_seconds() - blocks
+    if with_transistors:
+        figures["transistor_gain_db"] = measured
+        figures["transistor_ripple_uv"] = ripple * 1e6
+        figures["gain_error_db"] = figures["model_dc_gain_db"] - measured
+        figures["transistor_cpu_s"] = cpu_seconds() - blocks
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

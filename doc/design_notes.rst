@@ -428,6 +428,53 @@ Length of the offset run
    0.25 uV of the one from 200 to 400 us (sample 5: -0.60 and -0.36 uV),
    against a limit of 50 uV, so the run is 300 us.
 
+CMRR over less than a period of its disturbance
+   psrr and cmrr take 40 runs of 1.1 ms for one whole period of their 1 kHz
+   disturbance. The output of sample 1 at tt (cmrr, 0.1 to 1.1 ms) holds
+   14.9 uV at 1 kHz beside 690 uV of chopping ripple at 50 kHz and 684 and
+   660 uV at 49 and 51 kHz: the disturbance modulates the ripple, and the
+   ripple's slow settling spreads 10 to 50 uV over 40 to 58 kHz. A
+   least-squares fit of offset, cosine and sine at 1 kHz to each phase of
+   the chopping period (which takes out the ripple and its 1 kHz sidebands
+   exactly) gives the one-period DFT figure within 0.5 dB over 0.1 to
+   1.1 ms, but over 0.1 to 0.6 ms and 0.6 to 1.1 ms the same samples read
+   up to 20 dB apart (sample 16: 100.5 and 119.7 dB), and a plain fit over
+   half a period reads 10 to 20 dB low. The benches keep one whole period.
+   (The 18 cmrr samples at tt that did not stop, ``signoff sim``
+   2026-12-26.)
+
+A longer maximum step after the release of reset
+   The benches take at most 100 ns a step, and 180 of the 502 time points
+   of a steady chopping period are set by that cap. A 1 us cap stopped 14
+   of 40 runs at the release of reset (above), so the cap was raised to
+   1 us only after the release: a 250 kHz sine on a 100 pF capacitor in the
+   fixture, which nothing else sees, held ngspice's truncation-error control
+   to about 100 ns steps until 110 us. That kept the stop rate of the
+   100 ns cap (in the first 130 us of cmrr and psrr decks at tt, 5 of the
+   40 CI decks and 4 of 40 more cmrr decks, seeds 101 to 140, against 2 and
+   4 with the 100 ns cap; a 1 MHz window of about 25 ns steps stopped 2 of
+   25) and the figures (tran_dc at tt 40.07 dB and 40.0431 uA against
+   40.0697 dB and 40.043 uA, tran_gain 39.9647 against 39.9621 dB,
+   tran_offset -0.451 against -0.412 uV), and a steady period took 337
+   accepted points. But it saved no time: over the first 400 us of cmrr
+   sample 1 at tt the run took 7,620 accepted and 2,635 rejected points
+   and 39,194 Newton iterations in 124 s, against 10,135, 2,263, 38,764 and
+   123 s with the 100 ns cap (ngspice's rusage). The longer steps need more
+   iterations each, and the iterations, at 3.1 ms of device loading each,
+   are the cost. The window was taken out again. Breakpoints every 50 ns in
+   place of the sine did not work either: ngspice's pulse source stops
+   setting breakpoints when its rise and fall fill the period, and with a
+   pulse width each breakpoint cuts the next step to a tenth.
+   (Characterisation runs, 2026-12-26; none kept.)
+
+The model's fault ran the channel at four corners
+   The planted Cin fault of the model is judged on model_gain_own, but the
+   model bench also runs tran_dc on the transistors at every corner, so the
+   fault cost four channel transients (about 500 s of CPU) that judge
+   nothing of it. The row now reads the bench model_own, the same block runs
+   and model without the transient (``--model-only``); the model bench still
+   compares model and transistors for the model_gain row.
+
 The drawn core
 --------------
 

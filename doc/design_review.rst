@@ -223,7 +223,7 @@ are in the second channel.
      - The plan took the pseudo-resistor droop as a first-order gain loss.
      - minor
      - It is second order, h^2/12, and the model carries it (doc/model.rst).
-     - model_gain and model_gain_own, on the model bench
+     - model_gain on the model bench and model_gain_own on model_own
    * - T9
      - Cin was one instance with m=104, so its units shared one mismatch draw.
      - minor

@@ -223,7 +223,11 @@ modelled.
 
 The planted fault tests/faults/model_cin_tenth_units.patch draws Cin with 10
 units in place of 104. The model bench measures Cin from the netlist, so
-model_gain_own fails. In a copy of the project with the patch and ``make
+model_gain_own fails. That row now reads the bench model_own, the same block
+runs and model without the channel's transient (``python3 -m
+batchopexg.model_bench --model-only``), so the fault costs no transient of
+the channel; the run below was made when the row still read the model
+bench. In a copy of the project with the patch and ``make
 netlist``, ``signoff run signoff/batchopexg.toml --only spec --items
 model_gain_own`` read 19.79 to 19.90 dB at the four corners (the transistors
 read 19.93 to 19.96 dB at DC). The faults check itself was not run here.

@@ -233,3 +233,54 @@ def test_main_needs_the_signoff_environment(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main() == 2
+
+
+# whole bench
+
+@pytest.fixture
+def blocks_faked(tmp_path, monkeypatch):
+    """Every block run and the model replaced by fixed figures; the transient counts its calls."""
+    for name in ("ota_block", "capacitor_block", "lowpass_block", "switch_block", "phase_coupling"):
+        monkeypatch.setattr(model_bench, name, lambda *args: {})
+    monkeypatch.setattr(model_bench, "clock_block", lambda *args: {"duty_asymmetry": 1e-4, "skew": 2e-9})
+    monkeypatch.setattr(model_bench.model, "Parameters", lambda **found: found)
+    monkeypatch.setattr(model_bench.model, "save", lambda parameters, path: None)
+    monkeypatch.setattr(model_bench.model, "load", lambda path: {})
+    monkeypatch.setattr(model_bench.model, "figures", lambda parameters: {"model_gain_db": 39.9, "model_dc_gain_db": 40.0})
+    calls = []
+
+    def transistors(*args):
+        calls.append(args)
+        return 40.1, 250e-6
+
+    monkeypatch.setattr(model_bench, "transistors", transistors)
+    for key, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                       ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(key, value)
+    return calls
+
+
+def figures_printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
+
+
+def test_whole_bench_compares_model_with_transistors(blocks_faked, capsys):
+    assert model_bench.main([]) == 0
+    printed = figures_printed(capsys.readouterr().out)
+    assert len(blocks_faked) == 1
+    assert printed["gain_error_db"] == pytest.approx(-0.1)
+    assert printed["model_gain_db"] == pytest.approx(39.9)
+
+
+def test_model_only_runs_no_transient(blocks_faked, capsys):
+    assert model_bench.main(["--model-only"]) == 0
+    printed = figures_printed(capsys.readouterr().out)
+    assert blocks_faked == []
+    assert printed["model_gain_db"] == pytest.approx(39.9)
+    assert "gain_error_db" not in printed and "transistor_gain_db" not in printed
+
+
+def test_unknown_argument_fails(blocks_faked, capsys):
+    assert model_bench.main(["--transistors-only"]) == 2
+    assert capsys.readouterr().out == ""
+    assert blocks_faked == []
