@@ -227,6 +227,15 @@ Leakers of the coupled gate
    met: the pair carries 0.15 times the gate leakage at 10 mV, not ten times
    (listed in signoff/pending). What that costs is the input DC level at
    ss_cold, which stays within 23 mV over 20 samples (doc/crossings.rst).
+   A third kind of leaker, sized on gate tunnelling, would track the Y-side
+   device over the corners where subthreshold conduction spreads 2000 to 1:
+   a PMOS of 10 um x 10 um with its gate on G and channel, source, drain and
+   well on PRB passes 14 fA at +-10 mV at ss_cold and 75 fA at tt, 1.9 and
+   1.7 times the gate current of the Y-side device (0.3 um x 0.75 um, VSG
+   0.2 V: 7.5 fA and 44 fA). Ten times that device's leakage at ss_cold
+   then needs about 540 um2 of gate on each G, which is several picofarads
+   against the one 40 fF unit that couples G to Y, so G would no longer
+   follow Y. Not built (block runs of the two devices alone, 2026-12-26).
 
 Input pair and folding sources for the noise floor
    Output noise of the ota at 50 kHz at ss_hot in the unity-gain reset state
