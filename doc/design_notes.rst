@@ -445,10 +445,10 @@ CMRR over less than a period of its disturbance
    ripple's slow settling spreads 10 to 50 uV over 40 to 58 kHz. A
    least-squares fit of offset, cosine and sine at 1 kHz to each phase of
    the chopping period (which takes out the ripple and its 1 kHz sidebands
-   exactly) gives the one-period DFT figure within 0.5 dB over 0.1 to
+   exactly) gives the one-period DFT figure within 0.6 dB over 0.1 to
    1.1 ms, but over 0.1 to 0.6 ms and 0.6 to 1.1 ms the same samples read
    up to 20 dB apart (sample 16: 100.5 and 119.7 dB), and a plain fit over
-   half a period reads 10 to 20 dB low. The benches keep one whole period.
+   half a period reads 1.4 to 22.7 dB low. The benches keep one whole period.
    (The 18 cmrr samples at tt that did not stop, ``signoff sim``
    2026-12-26.)
 
@@ -465,7 +465,7 @@ A longer maximum step after the release of reset
    25) and the figures (tran_dc at tt 40.07 dB and 40.0431 uA against
    40.0697 dB and 40.043 uA, tran_gain 39.9647 against 39.9621 dB,
    tran_offset -0.451 against -0.412 uV), and a steady period took 337
-   accepted points. But it saved no time: over the first 400 us of cmrr
+   accepted points (300 to 400 us). But it saved no time: over the first 400 us of cmrr
    sample 1 at tt the run took 7,620 accepted and 2,635 rejected points
    and 39,194 Newton iterations in 124 s, against 10,135, 2,263, 38,764 and
    123 s with the 100 ns cap (ngspice's rusage). The longer steps need more
