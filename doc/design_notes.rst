@@ -470,7 +470,9 @@ A longer maximum step after the release of reset
    and 39,194 Newton iterations in 124 s, against 10,135, 2,263, 38,764 and
    123 s with the 100 ns cap (ngspice's rusage). The longer steps need more
    iterations each, and the iterations, at 3.1 ms of device loading each,
-   are the cost. The window was taken out again. Breakpoints every 50 ns in
+   are the cost. A threefold looser Newton tolerance at the same
+   truncation-error tolerance (reltol 3e-4 with trtol 1) took 38,055
+   iterations, 2% fewer. The window was taken out again. Breakpoints every 50 ns in
    place of the sine did not work either: ngspice's pulse source stops
    setting breakpoints when its rise and fall fill the period, and with a
    pulse width each breakpoint cuts the next step to a tenth.
