@@ -13,7 +13,8 @@ electrodes.
 .. image:: images/gain.png
 
 The gain plot is the model's (doc/model.rst), with the parameters that the
-model bench measured at each corner in the CI run of 2026-12-26.
+model bench measured at each corner in the CI run of commit 0820f77
+(2026-12-26).
 
 Operation
 ---------
@@ -140,8 +141,8 @@ Results
 -------
 
 Every figure comes from ``signoff run signoff/batchopexg.toml`` inside
-``.ci/run`` on a fresh clone on 2026-12-26 (spec/table.md and
-spec/values.csv of that run, under build/signoff/batchopexg). "Extracted
+``.ci/run`` on a fresh clone of commit 0820f77 on 2026-12-26 (spec/table.md
+and spec/values.csv of that run, under build/signoff/batchopexg). "Extracted
 core" means ota, cmfb and chopper_in from their extracted layouts
 (capacitance only) and the other cells from their schematics. The white floor
 is an estimate from .noise of the unchopped loop. CMRR and PSRR refer the
@@ -284,7 +285,8 @@ clone on 2026-12-25, and of the routed controller from its flow run
 Plots
 -----
 
-doc/datasheet_plots.py draws these from the waveforms of the same CI run:
+doc/datasheet_plots.py draws these from the waveforms of the same CI run
+(redrawn from it, the three files came out unchanged):
 the model's gain against frequency with the parameters that the model bench
 measured at each corner, start-up at tt with 2.5 mV in (extracted core), and
 the input noise of the unchopped loop at ss_hot with the chopped floor

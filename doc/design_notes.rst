@@ -469,10 +469,13 @@ A longer maximum step after the release of reset
    sample 1 at tt the run took 7,620 accepted and 2,635 rejected points
    and 39,194 Newton iterations in 124 s, against 10,135, 2,263, 38,764 and
    123 s with the 100 ns cap (ngspice's rusage). The longer steps need more
-   iterations each, and the iterations, at 3.1 ms of device loading each,
-   are the cost. A threefold looser Newton tolerance at the same
-   truncation-error tolerance (reltol 3e-4 with trtol 1) took 38,055
-   iterations, 2% fewer. The window was taken out again. Breakpoints every 50 ns in
+   iterations each, and the iterations are the cost (3.1 ms of device
+   loading each here, with a second run beside it, against the 2.1 ms of
+   the single run under Cost of a transient). A threefold looser Newton
+   tolerance at the same truncation-error tolerance (reltol 3e-4 with
+   trtol 1) took 38,055 iterations, 2% fewer. ngspice takes xtrtol as a
+   whole number: 0.3 became trtol 0, and that run stopped at its second
+   time point. The window was taken out again. Breakpoints every 50 ns in
    place of the sine did not work either: ngspice's pulse source stops
    setting breakpoints when its rise and fall fill the period, and with a
    pulse width each breakpoint cuts the next step to a tenth.

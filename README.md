@@ -23,7 +23,7 @@ The pictures are written by doc/layout_png.py from build/layout after `make layo
 
 ## Results
 
-All figures below come from `signoff run signoff/batchopexg.toml` inside `.ci/run` on a fresh clone on 2026-12-26 (build/signoff/batchopexg/spec/table.md of that run) and, for the last three rows, from `signoff run signoff/core.toml` on a clean clone the same day. ota, cmfb and chopper_in are simulated from their extracted layouts (capacitance only) and clock_gen, cap_network, chopper_out and lowpass from their schematics, labelled "extracted core" below. signoff's table says "met on the schematic" for these rows, because kind models names every transistor figure so, while its notes list only the undrawn cells as simulated without a layout. The white floor is an estimate from .noise of the unchopped loop, as ngspice has no periodic noise analysis. CMRR and PSRR refer the 1 kHz output to the input by the nominal gain of 40 dB, which the gain rows hold within 0.5 dB. The test-mode controller runs from its RTL in d_cosim inside every channel bench.
+All figures below come from `signoff run signoff/batchopexg.toml` inside `.ci/run` on a fresh clone of commit 0820f77 on 2026-12-26 (build/signoff/batchopexg/spec/table.md and values.csv of that run) and, for the last three rows, from `signoff run signoff/core.toml` on a clean clone the same day. ota, cmfb and chopper_in are simulated from their extracted layouts (capacitance only) and clock_gen, cap_network, chopper_out and lowpass from their schematics, labelled "extracted core" below. signoff's table says "met on the schematic" for these rows, because kind models names every transistor figure so, while its notes list only the undrawn cells as simulated without a layout. The white floor is an estimate from .noise of the unchopped loop, as ngspice has no periodic noise analysis. CMRR and PSRR refer the 1 kHz output to the input by the nominal gain of 40 dB, which the gain rows hold within 0.5 dB. The test-mode controller runs from its RTL in d_cosim inside every channel bench.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
