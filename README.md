@@ -54,7 +54,7 @@ All figures below come from `signoff run signoff/batchopexg.toml` inside `.ci/ru
 | cmfb VCM over VDD (core.toml) | 0.54 to 0.56 | 0.550 | tt, ss_cold, ff_cold | extracted cmfb | met |
 | input switch on-resistance (core.toml) | at most 2 kOhm | 1.31 kOhm worst | tt, ss_cold, ff_cold | extracted chopper_in | met |
 
-signoff/core.toml runs the kit's DRC and LVS on the three drawn cells (clean and matched) and its planted layout fault is caught; the four faults of batchopexg.toml were caught in the same CI run. The whole `.ci/run` on a fresh clone took 46 minutes (2775 s in `make check`) on 8 cores, over the 30 minutes aimed for; the same channel decks took 37 to 38 minutes (2233 and 2300 s) in two earlier runs on another machine. Six of its transients stopped with "timestep too small" at the release of reset, so four rows above stand pending without their full set of runs. signoff/pending says why each pending row is open, doc/crossings.rst holds the runs outside CI, and doc/datasheet.rst is the datasheet.
+signoff/core.toml runs the kit's DRC and LVS on the three drawn cells (clean and matched) and its planted layout fault is caught; the four faults of batchopexg.toml were caught in the same CI run. The whole `.ci/run` on fresh clones of 0820f77 and c185805 took 46 and 52 minutes (2775 and 3122 s in `make check`) on 8 cores, over the 30 minutes aimed for; the same channel decks took 37 to 38 minutes (2233 and 2300 s) in two earlier runs on another machine. Six of its transients stopped with "timestep too small" at the release of reset, so four rows above stand pending without their full set of runs. signoff/pending says why each pending row is open, doc/crossings.rst holds the runs outside CI, and doc/datasheet.rst is the datasheet.
 
 ## Using it
 
