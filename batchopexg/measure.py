@@ -150,6 +150,23 @@ def phase_margin(frequency, loop_gain):
     return 180.0 + crossing_phase
 
 
+def double_injection(voltage_loop, current_loop):
+    """Loop gain T from Middlebrook's voltage and current injections at one break.
+
+    voltage_loop is -v(driver side) / v(load side) under a series voltage;
+    current_loop is the current into the driver over the current into the load
+    under a shunt current. Neither needs the driver to be stiff against the load.
+    """
+    tv = np.asarray(voltage_loop, dtype=complex)
+    ti = np.asarray(current_loop, dtype=complex)
+    if tv.shape != ti.shape:
+        raise MeasureError("voltage and current injections differ in length")
+    denominator = tv + ti + 2
+    if not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti))) or np.any(denominator == 0):
+        raise MeasureError("injection data is garbled")
+    return (tv * ti - 1) / denominator
+
+
 def power_spectrum(frequency, density):
     """Power density at any frequency inside the data, interpolated on log-log axes from V/rtHz samples."""
     frequency = np.asarray(frequency, dtype=float)

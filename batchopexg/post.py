@@ -211,9 +211,16 @@ def stb_ota(folder):
     return {"pm_deg": _loop(folder, "stb_ota"), "input_dc_mv": abs(offset) * 1e3, "hold_pa": abs(hold) * 1e12}
 
 
-def stb_cmfb(folder):
+def stb_cmfb(folder, bench="stb_cmfb"):
     _check_operating_point(folder)
-    return {"pm_deg": _loop(folder, "stb_cmfb")}
+    data = measure.read_table(os.path.join(folder, f"{bench}.dat"),
+                              ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"])
+    loop = measure.double_injection(data["tv_re"] + 1j * data["tv_im"], data["ti_re"] + 1j * data["ti_im"])
+    return {"pm_deg": measure.phase_margin(data["frequency"], loop)}
+
+
+def stb_cmfb_reset(folder):
+    return stb_cmfb(folder, "stb_cmfb_reset")
 
 
 def noise(folder):
@@ -254,6 +261,7 @@ BENCHES = {
     "psrr": psrr,
     "stb_ota": stb_ota,
     "stb_cmfb": stb_cmfb,
+    "stb_cmfb_reset": stb_cmfb_reset,
     "noise": noise,
     "startup": startup,
     "startup_offset": startup_offset,

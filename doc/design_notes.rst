@@ -83,8 +83,35 @@ Low DC gain
 Output common mode off by 75 mV
    A diode-loaded CMFB amplifier could not absorb 1 to 3 uA of imbalance
    between sources and sinks within a 20 MHz crossing. A mirror load makes CMC
-   a high-impedance node, and 30 kOhm with 3 pF to VDD integrates the error
-   out while keeping the phase margin at 60 degrees or more.
+   a high-impedance node, and RZ with CC to VDD integrates the error out.
+
+CMFB margin read by a voltage injection alone
+   stb_cmfb first broke the loop at CMC with a series voltage alone and read
+   82.7 degrees worst. CMC is the mirror-loaded output of the sense pairs and
+   drives about 1 pF of OTA gate (the two 24 um x 2 um CMC sources), so the
+   source impedance at the break is not small against its load. The voltage
+   reading then carries a lead of about jw RZ Cgate, which hid the pole of RZ
+   with that gate. With Middlebrook's double injection (a series voltage, then
+   a shunt current at the same break) the extracted cell read 44.7 degrees at
+   ff_cold and 44.0 at ff, 1.32 V, 85 C (RZ 10 um of rhigh, 32.7 kOhm at tt,
+   and CC 44.7 um square, 3.0 pF). stb_cmfb now takes both injections.
+
+   Above the zero of RZ and CC the CMC node looks like RZ, and the pole of RZ
+   with the gate load sits only (CC + Cgate) / Cgate, about four times, above
+   that zero, so the crossover (3.5 to 6.3 MHz over the corners) had no room
+   between them. RZ alone barely moved it (5 um: 46.1 degrees at ff_cold).
+   RZ went down to 7 um (23.0 kOhm at tt), which lowers the crossover and
+   raises the pole, and CC up to 74.5 um square (8.3 pF), the largest MIM
+   device that MIM.g allows, which puts the zero near 0.8 MHz. In reset the
+   reset switches give each output a resistive path, the loop crosses near
+   0.6 MHz, and a smaller RZ costs margin there: RZ 5 um with CC 75 um read
+   48.4 degrees in reset at ff, 1.32 V, 85 C (50.7 as first drawn), and RZ
+   5 um with CC 63 um read 53.8 degrees running at ff, 1.08 V, 85 C. These
+   trials changed the two elements in the first extraction. RZ 7 um with CC
+   74.5 um read at least 59.6 degrees running and 54.2 in reset over the
+   crossings of process, supply and temperature there, with passives at the
+   process corner and against it. The project row cmfb_pm_reset holds the
+   loop in reset to the same 50 degrees.
 
 Start-up deadlock at ss_cold
    VBPC waited on BN and BN waited on a mirror cascoded by VBPC, so nothing
@@ -509,7 +536,7 @@ rhigh without nSD and EXTBlock
    rhigh body and its heads, so make layout needs the klayout program.
 
 cap_cmim over 30 um
-   The kit's parameter check stops magic::gencell at 30 um, so CC (44.7 um)
+   The kit's parameter check stops magic::gencell at 30 um, so CC (74.5 um)
    is drawn with sg13g2::cap_cmim_draw into a cell of its own.
 
 Small metal areas and notches

@@ -235,3 +235,22 @@ are in the second channel.
      - The noise bench says that its estimate is referred from YP-YN and
        leaves the low-pass out; the model adds it.
      - noise_white (estimate); noise_integrated (stretch), on the model
+
+Found in the drawn core
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - D1
+     - A voltage injection alone at CMC, as soft as its 1 pF gate load, read
+       82.7 deg; double injection read 44.7 deg at ff_cold.
+     - blocks the specification
+     - stb_cmfb injects both ways. RZ 7 um, CC 8.3 pF.
+     - cmfb_pm, cmfb_pm_reset, crossings

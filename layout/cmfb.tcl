@@ -134,17 +134,20 @@ rect m1 [expr {$x - 0.23}] [expr {$div_high - 0.08}] [expr {$x + 0.23}] $div_rin
 
 # loop zero: CC and RZ
 # The kit's parameter check stops cap_cmim at 30 um, so CC is drawn by its draw procedure into a cell of its own.
+# CC is the largest MIM device the kit allows (MIM.g, 5625 um2); it hangs below the tail row.
+set cc_side 74.5
+set plate [expr {$cc_side + 1.2}]
 load cmfb_cc
-sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 44.7 l 44.7}]
+sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $cc_side l $cc_side]]
 load cmfb
-at $right 0
+at $right [expr {45.9 - $plate}]
 getcell cmfb_cc
-set plate_edge [expr {$right + 45.9}]
-set rz_x [expr {$right + 52.25}]
+set plate_edge [expr {$right + $plate}]
+set rz_x [expr {$plate_edge + 6.35}]
 set rz_low 33.15
-set rz_high 43.71
+set rz_high 40.71
 at [expr {$rz_x - 0.25}] [expr {$rz_low - 0.15}]
-magic::gencell sg13g2::rhigh RZ {*}$rhigh guard 0 l 10
+magic::gencell sg13g2::rhigh RZ {*}$rhigh guard 0 l 7
 
 # tails: drains to the RA/RB tracks, sources to the ring, gates on BN
 set tail_lines {}
@@ -240,7 +243,7 @@ stack $rz_x $rz_high 0.46 0.3
 wire m3 $rz_x $rz_high $rz_x $cmc_y
 via 2 $rz_x $cmc_y
 via 1 $rz_x $rz_low 0.46 0.3
-set cz_x [expr {$right + 50.0}]
+set cz_x [expr {$plate_edge + 4.1}]
 at [expr {$cz_x - 1.05}] [expr {$rz_low - 1.05}]
 magic::gencell sg13g2::via CZ metalbot metal2 metaltop metal6 nxcuts 2 nycuts 2
 rect m6 [expr {$plate_edge - 1.4}] [expr {$rz_low - 1.0}] [expr {$cz_x + 1.05}] [expr {$rz_low + 1.0}]
@@ -258,7 +261,7 @@ via 1 $ring_x $ring_y 0.3 0.21
 wire m2 $ring_x $ring_y $ring_x $vdd_y
 wire m2 $ring_x $vdd_y $vdd_x $vdd_y
 via 2 $vdd_x $vdd_y
-set cv_x [expr {$right + 47.85}]
+set cv_x [expr {$plate_edge + 1.95}]
 set cv_y 3.5
 rect m5 [expr {$plate_edge - 0.4}] [expr {$cv_y - 0.5}] [expr {$cv_x + 0.35}] [expr {$cv_y + 0.5}]
 at [expr {$cv_x - 0.35}] [expr {$cv_y - 0.35}]

@@ -140,6 +140,48 @@ def test_phase_margin_without_crossing_fails():
         measure.phase_margin([], [])
 
 
+# double injection
+
+def soft_driver_loop():
+    """1 mS into 1 MOhm and 1 pF, then -2 behind 100 kOhm driving 1 pF at the break."""
+    frequency = np.logspace(3, 10, 1401)
+    s = 2j * np.pi * frequency
+    source_over_load = s * 100e3 * 1e-12
+    loop = 2000 / (1 + s * 1e-6) / (1 + source_over_load)
+    voltage_loop = loop * (1 + source_over_load) + source_over_load
+    current_loop = loop * (1 + 1 / source_over_load) + 1 / source_over_load
+    return frequency, loop, voltage_loop, current_loop
+
+
+def test_double_injection_recovers_the_loop_behind_a_soft_driver():
+    frequency, loop, voltage_loop, current_loop = soft_driver_loop()
+    combined = measure.double_injection(voltage_loop, current_loop)
+    assert np.allclose(combined, loop, rtol=1e-9)
+    assert measure.phase_margin(frequency, combined) == pytest.approx(4.46, abs=0.02)
+    # the voltage injection alone hides the 100 kOhm and 1 pF pole
+    assert measure.phase_margin(frequency, voltage_loop) == pytest.approx(96.2, abs=0.2)
+
+
+def test_double_injection_is_symmetric_in_its_two_readings():
+    frequency, loop, voltage_loop, current_loop = soft_driver_loop()
+    assert np.allclose(measure.double_injection(current_loop, voltage_loop), loop, rtol=1e-9)
+
+
+def test_double_injection_with_a_stiff_driver_is_the_voltage_reading():
+    frequency, loop = two_pole_loop(1e6, 1e7)
+    stiff = measure.double_injection(loop, np.full_like(loop, 1e12))
+    assert np.allclose(stiff, loop, rtol=1e-6)
+
+
+def test_double_injection_of_garbled_data_fails():
+    frequency, loop, voltage_loop, current_loop = soft_driver_loop()
+    with pytest.raises(measure.MeasureError):
+        measure.double_injection(voltage_loop, current_loop[:-1])
+    current_loop[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.double_injection(voltage_loop, current_loop)
+
+
 # chopped noise floor
 
 def test_harmonic_noise_of_flat_density():

@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -131,12 +132,42 @@ def test_stb_ota_takes_worst_dc_in_both_orders(tmp_path, capsys):
 def test_operating_point_from_transient_fallback_fails(tmp_path, capsys):
     frequency = np.logspace(2, 9, 141)
     loop = 1e5 / (1 + 1j * frequency / 20) / (1 + 1j * frequency / 100e6)
-    write_table(tmp_path / "stb_cmfb.dat", {"frequency": frequency, "re": loop.real, "im": loop.imag})
+    write_table(tmp_path / "stb_cmfb.dat", {"frequency": frequency, "tv_re": loop.real, "tv_im": loop.imag,
+                                            "ti_re": np.full_like(frequency, 1e12), "ti_im": np.zeros_like(frequency)})
     (tmp_path / "run.log").write_text((CASES / "converged_op_run.log").read_text())
     assert run("stb_cmfb", tmp_path, capsys)[0] == 0
     (tmp_path / "run.log").write_text((CASES / "transient_fallback_run.log").read_text())
     assert run("stb_cmfb", tmp_path, capsys) == (1, "")
     (tmp_path / "run.log").unlink()
+    assert run("stb_cmfb", tmp_path, capsys) == (1, "")
+
+
+def stb_cmfb_deck_around(bench, circuit):
+    """The injection sources and the .control block of a stb_cmfb deck around another circuit."""
+    deck = (Path(__file__).parent.parent / "benches" / f"{bench}.sp").read_text().splitlines()
+    sources = [line for line in deck if line.startswith(("vbreak ", "iinject "))]
+    control = deck[deck.index(".control"):deck.index(".endc") + 1]
+    assert len(sources) == 2 and len(control) > 2
+    return "\n".join([f"* {bench} injection around a test case", circuit, *sources, *control, ".end"]) + "\n"
+
+
+@pytest.mark.parametrize("bench", ["stb_cmfb", "stb_cmfb_reset"])
+def test_stb_cmfb_deck_reads_the_loop_behind_a_soft_driver(bench, tmp_path, capsys):
+    deck = tmp_path / "run.sp"
+    deck.write_text(stb_cmfb_deck_around(bench, (CASES / "soft_driver_loop.spice").read_text()))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
+    (tmp_path / "run.log").write_text(result.stdout + result.stderr)
+    assert result.returncode == 0, result.stdout + result.stderr
+    code, out = run(bench, tmp_path, capsys)
+    assert code == 0
+    assert float(out.split("=")[1]) == pytest.approx(4.46, abs=0.1)
+
+
+def test_stb_cmfb_with_a_missing_current_injection_fails(tmp_path, capsys):
+    frequency = np.logspace(2, 9, 141)
+    loop = 1e5 / (1 + 1j * frequency / 20) / (1 + 1j * frequency / 100e6)
+    (tmp_path / "run.log").write_text((CASES / "converged_op_run.log").read_text())
+    write_table(tmp_path / "stb_cmfb.dat", {"frequency": frequency, "tv_re": loop.real, "tv_im": loop.imag})
     assert run("stb_cmfb", tmp_path, capsys) == (1, "")
 
 
