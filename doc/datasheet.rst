@@ -59,20 +59,7 @@ Pins
      - in
      - 1 uA
      - bias current, sunk from VDD through a diode-connected PMOS
-   * - VWith the electrodes shorted through the tester's source resistance R_s
-(10 kOhm in the testbench) and VTEST at 100 mV, the tester raises TEN at a
-falling edge of CLK, sends a minus frame (1 10 0000 0), waits for the output
-to settle and reads V-, then sends a plus frame (1 01 0000 0) and reads V+.
-TDO must be high after each frame. Then
-
-.. code-block:: text
-
-   gain   = (V+ - V-) / (2 VTEST Ctest/Cin) / (1 + 4 R_s Cin / T)
-   offset = (V+ + V-) / (2 gain)
-
-with Ctest/Cin = 1/104, Cin = 104 units of about 40 fF and T = 20 us. The
-second factor takes out the 0.85% that the injection gains over the signal
-path, because it does not pass the electrodes.
+   * - VTEST
      - in
      - 0 to 100 mV
      - test injection level
@@ -207,9 +194,10 @@ is an estimate from .noise of the unchopped loop. CMRR and PSRR refer the
      - 235.7 us (the ss_cold run stops)
      - worst of tt, ss_hot, ff_cold
      - extracted core
-   * - OTA loop phase margin
+   * - OTA loop phase margin, running loop (chopper phases held)
      - at least 55 deg
-     - 128.9 deg
+     - 128.9 deg; the reset configuration (unity-gain buffer) is not in this
+       figure
      - worst of four
      - extracted core
    * - CMFB loop phase margin

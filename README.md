@@ -34,7 +34,7 @@ All figures below come from `signoff run signoff/batchopexg.toml` inside `.ci/ru
 | residual offset, \|mean\| + 3 sigma | at most 50 uV | 0.96 uV of 18 | tt, 20 samples | extracted core | pending: two samples stop |
 | CMRR at 1 kHz | at least 60 dB | 104.7 dB worst of 18 | tt, 20 samples | extracted core | pending: two samples stop |
 | PSRR at 1 kHz | at least 60 dB | 105.2 dB worst | tt, 20 samples | extracted core | met |
-| OTA loop phase margin | at least 55 deg | 128.9 deg worst | all four | extracted core | met |
+| OTA loop phase margin, running loop (chopper phases held) | at least 55 deg | 128.9 deg worst of four; the reset configuration (unity-gain buffer) is not in this figure | all four | extracted core | met |
 | CMFB loop phase margin | at least 50 deg | 82.7 deg worst | all four | extracted core | met |
 | supply current | at most 60 uA | 40.0 uA | tt | extracted core | met |
 | startup, EN late and EN tied high | at most 500 us | 235.7 us worst | tt, ss_hot, ff_cold | extracted core | pending: the ss_cold run stops |
