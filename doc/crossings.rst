@@ -3,10 +3,10 @@ Runs outside CI
 
 ``make crossings`` runs each block's shortest benches at the crossings of
 the specification's ranges and a few longer cases, through
-crossings/crossings.toml. The results below are from the run of 2026-12-25
-(``make crossings``, 40 minutes on 8 cores) on the channel with ota, cmfb and
-chopper_in from their extracted layouts and the other cells from their
-schematics. Failures are recorded as they came.
+crossings/crossings.toml. The results below are from the run of 2026-12-26
+(``make crossings`` on commit 8de1a1e, 48 minutes on 8 cores) on the channel
+with ota, cmfb and chopper_in from their extracted layouts and the other
+cells from their schematics. Failures are recorded as they came.
 
 Crossing corners
 ----------------
@@ -24,7 +24,7 @@ ff_cold_wcs is fast devices at -20 C and 1.32 V with passives at wcs.
      - ff_cold_wcs
    * - tran_dc gain, dB (39.5 to 40.5)
      - 40.04
-     - 40.01
+     - 40.00
      - 40.11
    * - tran_dc supply current, uA
      - 41.6
@@ -39,20 +39,79 @@ ff_cold_wcs is fast devices at -20 C and 1.32 V with passives at wcs.
      - 4.4
      - 2.6
    * - stb_cmfb phase margin, deg (at least 50)
-     - 67.5
-     - 77.4
-     - 102.3
+     - 66.2
+     - 73.5
+     - 59.6
+   * - stb_cmfb_reset phase margin, deg (at least 50)
+     - 57.2
+     - 87.8
+     - 73.9
    * - startup with 2.5 mV in, EN late and tied high, us (at most 500)
-     - fails: the output ends at 236.00 mV, on the 236.0 mV that 39.5 dB
+     - fails: the output ends at 235.92 mV, below the 236.0 mV that 39.5 dB
        gives with 2.5 mV in, and still falls about 0.3 mV every 100 us
-     - 147.8 and 149.1
-     - 166.1 and 175.7
+     - no figure: the run stops with "timestep too small" at 72.1 us, at the
+       release of reset
+     - 166.0 and 175.7
 
 At ff_hot_low the channel reads 40.04 dB with 1 mV in but only about
 39.5 dB with 2.5 mV in, still falling at the end of the 600 us run: at the
 low supply and 85 C the full-scale swing loses gain. CI's corners do not
 include this crossing (gain_fullscale reads 39.93 to 40.25 dB at tt, ss_hot,
-ss_cold and ff_cold). It is listed in signoff/pending as crossing_startup.
+ss_cold and ff_cold). It is listed in signoff/pending as crossing_startup. The
+ss_cold_bcs startup run is one of the runs that stop at the release of reset
+(timestep_inp in signoff/pending); it settled in 147.8 and 149.1 us in the
+run of 2026-12-25, before the cmfb's RZ and CC changed.
+
+CMFB loop at the other crossings
+--------------------------------
+
+stb_cmfb and stb_cmfb_reset take the common-mode loop gain at CMC by double
+injection, with the chopper phases held (running) and with the OTA a
+unity-gain buffer through the reset switches (reset). Passives follow the
+process corner (ss with wcs, ff with bcs). Both rows need at least 50 deg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature
+     - Running, deg
+     - Reset, deg
+   * - ff_hot
+     - ff, 1.32 V, 85 C
+     - 64.4
+     - 54.2
+   * - ff_cold_low
+     - ff, 1.08 V, -20 C
+     - 67.8
+     - 72.9
+   * - tt_cold_high
+     - tt, 1.32 V, -20 C
+     - 65.3
+     - 72.0
+   * - tt_hot_high
+     - tt, 1.32 V, 85 C
+     - 67.6
+     - 60.0
+   * - tt_cold_low
+     - tt, 1.08 V, -20 C
+     - 71.5
+     - 112.7
+   * - tt_hot_low
+     - tt, 1.08 V, 85 C
+     - 70.7
+     - 68.7
+   * - ss_cold_high
+     - ss, 1.32 V, -20 C
+     - 68.0
+     - 87.3
+   * - ss_hot_high
+     - ss, 1.32 V, 85 C
+     - 70.2
+     - 67.2
+
+The worst running figure over all crossings is 59.6 deg at ff_cold_wcs and
+the worst in reset 54.2 deg at ff_hot.
 
 Longer cases
 ------------
@@ -65,16 +124,16 @@ Longer cases
      - Result
    * - input DC level over 20 mismatch samples (stb_ota)
      - ss_cold
-     - 32.8 mV at worst, 1.7 to 32.8 mV, every .op converged (limit 50 mV)
+     - 29.0 mV at worst, 1.4 to 29.0 mV, every .op converged (limit 50 mV)
    * - overload: 2.5 mV, 10 mV from 300 to 500 us, then 2.5 mV; time from
        501 us until the unaveraged output stays within 2% of its final value
      - tt
-     - 444 us
+     - 454 us
    * - overload, as above
      - ss_cold
      - fails: the mean output is back within 0.5% of 250 mV by 700 us, but a
-       50 kHz ripple of +-3.7% stays on the output (+-0.4% before the step)
-       and decays slowly (+-2.4% at 1.5 ms), so the output is not within 2%
+       50 kHz ripple of +-4.0% stays on the output (+-0.3% before the step)
+       and decays slowly (+-2.5% at 1.5 ms), so the output is not within 2%
        by the end of the run
    * - common mode: 1 mV DC with a 1 kHz sine of 100 mV peak on both
        electrodes from 300 us, gain over the last 2 ms
@@ -84,9 +143,9 @@ Longer cases
        input common mode against VCM and its drift over the last 5 ms
      - tt
      - 40.08 dB (the output held 252.4 mV from 1 ms to 10 ms). The OTA input
-       common mode sits 18.1 mV above VCM at 10 ms and still rises, 0.90 mV/ms
-       over the last 5 ms and 0.67 mV/ms over the last 2 ms. Its rise falls
-       by about 30% every 2 ms, so it heads for about 22 mV above VCM, inside
+       common mode sits 20.5 mV above VCM at 10 ms and still rises, 1.03 mV/ms
+       over the last 5 ms and 0.74 mV/ms over the last 2 ms. Its rise falls
+       by about 30% every 2 ms, so it heads for about 24 mV above VCM, inside
        the 50 mV of the input DC level row
 
 The common-mode case sets the input port's limit for a moving common mode

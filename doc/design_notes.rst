@@ -445,6 +445,19 @@ Release of reset against the stops
      method: 10 of 80, three of them in the supply ramp; gear with maxord 1:
      ngspice aborts ("corrupted size vs. prev_size").
 
+Stops after the cmfb's new RZ and CC
+   The larger CC and shorter RZ moved the stops, as any netlist change
+   does: in the CI run of commit 6e1afaa (2026-12-26) 9 of about 130
+   transients stopped (psrr samples 5, 7 and 14 and tran_offset sample 13
+   at the release at tt, tran_gain at ss_cold and startup at tt and ss_hot
+   at their release, tran_gain at tt at 5.2 us in the supply ramp and psrr
+   sample 17 at 844.8 us), while the cmrr samples 12 and 13 and
+   tran_offset samples 14 and 16, which had stopped before, ran through.
+   The rate did not change: 40 psrr decks at tt of 150 us (seeds 101 to
+   140) stopped 4 times with the new cmfb and twice with the first, all at
+   the release, so with the CI's tt mismatch decks of cmrr, psrr and
+   tran_offset 8 and 6 of 100 decks stopped at the release.
+
 Clock gate on the controller that saved nothing
    A run of tran_offset at tt with the controller's CLK input tied low took
    16 s for 100 us against 26 s with CLK, which pointed at the controller's
