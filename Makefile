@@ -63,7 +63,7 @@ sim: netlist
 	signoff sim signoff/batchopexg.toml tran_dc --corner tt
 	signoff sim signoff/batchopexg.toml tran_offset --corner tt --samples 0
 
-# runs outside CI, recorded in doc/crossings.rst; about 25 minutes on 8 cores
+# runs outside CI, recorded in doc/crossings.rst; about 50 minutes on 8 cores
 crossings: netlist layout
 	signoff sim crossings/crossings.toml tran_dc stb_ota stb_cmfb stb_cmfb_reset startup --corner ff_hot_low,ss_cold_bcs,ff_cold_wcs \
 	  --samples 0 -j 4 --out build/crossings/corners > build/crossings.corners.log 2>&1 & \

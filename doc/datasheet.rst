@@ -14,7 +14,9 @@ electrodes.
 
 The gain plot is the model's (doc/model.rst), with the parameters that the
 model bench measured at each corner in the CI run of commit 0820f77
-(2026-12-26).
+(2026-12-26), before the cmfb's loop zero was resized. The model's gain row
+reads 39.73 to 40.03 dB over the four corners in both that run and the run
+of fc7f41c.
 
 Operation
 ---------
@@ -128,7 +130,7 @@ Results
 -------
 
 Every figure comes from ``signoff run signoff/batchopexg.toml`` inside
-``.ci/run`` on a fresh clone of commit 0820f77 on 2026-12-26 (spec/table.md
+``.ci/run`` on a fresh clone of commit fc7f41c on 2026-12-26 (spec/table.md
 and spec/values.csv of that run, under build/signoff/batchopexg). "Extracted
 core" means ota, cmfb and chopper_in from their extracted layouts
 (capacitance only) and the other cells from their schematics. The white floor
@@ -151,8 +153,8 @@ is an estimate from .noise of the unchopped loop. CMRR and PSRR refer the
      - extracted core
    * - gain at 1 kHz, 2 mVpp
      - 39.5 to 40.5 dB
-     - 39.80 to 40.05 dB (the ss_cold run stops, see below)
-     - tt, ss_hot, ff_cold
+     - 39.80 to 40.05 dB (the tt and ss_cold runs stop, see below)
+     - ss_hot, ff_cold
      - extracted core
    * - DC gain, 2.5 mV in
      - 39.5 to 40.5 dB
@@ -171,17 +173,17 @@ is an estimate from .noise of the unchopped loop. CMRR and PSRR refer the
      - model
    * - residual offset, abs(mean) + 3 sigma
      - at most 50 uV
-     - 0.96 uV, of 18 (two runs stop)
+     - 0.97 uV, of 19 (one run stops)
      - tt, 20 samples
      - extracted core
    * - CMRR at 1 kHz
      - at least 60 dB
-     - 104.7 dB, worst of 18 (two runs stop)
+     - 105.2 dB, worst of 20
      - tt, 20 samples
      - extracted core
    * - PSRR at 1 kHz
      - at least 60 dB
-     - 105.2 dB, worst of 20
+     - 104.4 dB, worst of 16 (four runs stop)
      - tt, 20 samples
      - extracted core
    * - supply current
@@ -191,8 +193,8 @@ is an estimate from .noise of the unchopped loop. CMRR and PSRR refer the
      - extracted core
    * - start-up from EN, output within 2%
      - at most 500 us
-     - 235.7 us (the ss_cold run stops)
-     - worst of tt, ss_hot, ff_cold
+     - 197.2 us (the tt and ss_hot runs stop)
+     - worst of ss_cold, ff_cold
      - extracted core
    * - OTA loop phase margin, running loop (chopper phases held)
      - at least 55 deg
@@ -200,9 +202,15 @@ is an estimate from .noise of the unchopped loop. CMRR and PSRR refer the
        figure
      - worst of four
      - extracted core
-   * - CMFB loop phase margin
+   * - CMFB loop phase margin by double injection, running loop (chopper
+       phases held)
      - at least 50 deg
-     - 82.7 deg
+     - 63.2 deg
+     - worst of four
+     - extracted core
+   * - CMFB loop phase margin in reset, OTA a unity-gain buffer
+     - at least 50 deg
+     - 63.5 deg
      - worst of four
      - extracted core
    * - electrode current in reset, 300 mV between inputs
@@ -217,7 +225,7 @@ is an estimate from .noise of the unchopped loop. CMRR and PSRR refer the
      - model and extracted core
    * - test-mode gain against signal-path gain
      - -1 to 1 % (stretch)
-     - 2.05 to 2.51 % (missed)
+     - 2.06 to 2.51 % (missed)
      - all four
      - extracted core, controller RTL
    * - controller timing, 5% derate
@@ -226,10 +234,10 @@ is an estimate from .noise of the unchopped loop. CMRR and PSRR refer the
      - slow and fast
      - routed controller
 
-Some transient runs stop in ngspice with "timestep too small" (6 of about
-130 in that run, all at the release of reset), so two offset samples, two
-CMRR samples and the runs of the 1 kHz gain and of start-up at ss_cold gave
-no figure. signoff/pending lists them, and
+Some transient runs stop in ngspice with "timestep too small" (9 of about
+130 in that run, 7 of them at the release of reset), so one offset sample,
+four PSRR samples and the runs of the 1 kHz gain at tt and ss_cold and of
+start-up at tt and ss_hot gave no figure. signoff/pending lists them, and
 doc/design_notes.rst records what is known of the cause. The test-mode gain
 reads 2 to 2.5% high, mostly from 0.5 fF of coupling from each Ctest bottom
 plate to the OTA input in the drawn chopper_in and from the injection's
@@ -240,8 +248,8 @@ outside CI are in doc/crossings.rst.
 Area
 ----
 
-Areas of the drawn cells, from ``signoff run signoff/core.toml`` on a clean
-clone on 2026-12-25, and of the routed controller from its flow run
+Areas of the drawn cells, from ``signoff run signoff/core.toml`` in the CI
+run of fc7f41c on 2026-12-26, and of the routed controller from its flow run
 (doc/controller.rst). They are reported, not limited.
 
 .. list-table::
@@ -254,7 +262,7 @@ clone on 2026-12-25, and of the routed controller from its flow run
      - 4710 um2
      - images/ota.png
    * - cmfb
-     - 9247 um2
+     - 15056 um2
      - images/cmfb.png
    * - chopper_in
      - 1463 um2
@@ -273,8 +281,9 @@ clone on 2026-12-25, and of the routed controller from its flow run
 Plots
 -----
 
-doc/datasheet_plots.py draws these from the waveforms of the same CI run
-(redrawn from it, the three files came out unchanged):
+doc/datasheet_plots.py drew these from the waveforms of the CI run of
+0820f77, before the cmfb's loop zero was resized (the start-up run at tt
+stops in the run of fc7f41c, so the plots were not redrawn from it):
 the model's gain against frequency with the parameters that the model bench
 measured at each corner, start-up at tt with 2.5 mV in (extracted core), and
 the input noise of the unchopped loop at ss_hot with the chopped floor
