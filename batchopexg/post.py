@@ -211,16 +211,12 @@ def stb_ota(folder):
     return {"pm_deg": _loop(folder, "stb_ota"), "input_dc_mv": abs(offset) * 1e3, "hold_pa": abs(hold) * 1e12}
 
 
-def stb_cmfb(folder, bench="stb_cmfb"):
+def stb_cmfb(folder):
     _check_operating_point(folder)
-    data = measure.read_table(os.path.join(folder, f"{bench}.dat"),
+    data = measure.read_table(os.path.join(folder, "stb_cmfb.dat"),
                               ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"])
     loop = measure.double_injection(data["tv_re"] + 1j * data["tv_im"], data["ti_re"] + 1j * data["ti_im"])
     return {"pm_deg": measure.phase_margin(data["frequency"], loop)}
-
-
-def stb_cmfb_reset(folder):
-    return stb_cmfb(folder, "stb_cmfb_reset")
 
 
 def noise(folder):
@@ -261,7 +257,7 @@ BENCHES = {
     "psrr": psrr,
     "stb_ota": stb_ota,
     "stb_cmfb": stb_cmfb,
-    "stb_cmfb_reset": stb_cmfb_reset,
+    "stb_cmfb_reset": stb_cmfb,
     "noise": noise,
     "startup": startup,
     "startup_offset": startup_offset,

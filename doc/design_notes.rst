@@ -93,7 +93,8 @@ CMFB margin read by a voltage injection alone
    reading then carries a lead of about jw RZ Cgate, which hid the pole of RZ
    with that gate. With Middlebrook's double injection (a series voltage, then
    a shunt current at the same break) the extracted cell read 44.7 degrees at
-   ff_cold and 44.0 at ff, 1.32 V, 85 C (RZ 10 um of rhigh, 32.7 kOhm at tt,
+   ff_cold and 44.0 at ff, 1.32 V, 85 C (``signoff sim`` and its decks rerun
+   by hand, 2026-12-26) (RZ 10 um of rhigh, 32.7 kOhm at tt,
    and CC 44.7 um square, 3.0 pF). stb_cmfb now takes both injections.
 
    Above the zero of RZ and CC the CMC node looks like RZ, and the pole of RZ
@@ -107,7 +108,9 @@ CMFB margin read by a voltage injection alone
    0.6 MHz, and a smaller RZ costs margin there: RZ 5 um with CC 75 um read
    48.4 degrees in reset at ff, 1.32 V, 85 C (50.7 as first drawn), and RZ
    5 um with CC 63 um read 53.8 degrees running at ff, 1.08 V, 85 C. These
-   trials changed the two elements in the first extraction. RZ 7 um with CC
+   trials changed the two elements in the extracted netlist of the first
+   cmfb and reran the stb_cmfb decks that ``signoff sim`` wrote, with the
+   reset phases set by hand for the reset figures. RZ 7 um with CC
    74.5 um read at least 59.6 degrees running and 54.2 in reset over the
    crossings of process, supply and temperature there, with passives at the
    process corner and against it. The project row cmfb_pm_reset holds the
@@ -456,7 +459,9 @@ Stops after the cmfb's new RZ and CC
    The rate did not change: 40 psrr decks at tt of 150 us (seeds 101 to
    140) stopped 4 times with the new cmfb and twice with the first, all at
    the release, so with the CI's tt mismatch decks of cmrr, psrr and
-   tran_offset 8 and 6 of 100 decks stopped at the release.
+   tran_offset 8 and 6 of 100 decks stopped at the release. That first CI
+   run failed, because psrr, whose runs had never stopped before, was not
+   on the pending list; the list now names the runs that stop in it.
 
 Clock gate on the controller that saved nothing
    A run of tran_offset at tt with the controller's CLK input tied low took

@@ -142,25 +142,17 @@ def test_operating_point_from_transient_fallback_fails(tmp_path, capsys):
     assert run("stb_cmfb", tmp_path, capsys) == (1, "")
 
 
-def stb_cmfb_deck_around(bench, circuit):
-    """The injection sources and the .control block of a stb_cmfb deck around another circuit."""
-    deck = (Path(__file__).parent.parent / "benches" / f"{bench}.sp").read_text().splitlines()
-    sources = [line for line in deck if line.startswith(("vbreak ", "iinject "))]
-    control = deck[deck.index(".control"):deck.index(".endc") + 1]
-    assert len(sources) == 2 and len(control) > 2
-    return "\n".join([f"* {bench} injection around a test case", circuit, *sources, *control, ".end"]) + "\n"
-
-
-@pytest.mark.parametrize("bench", ["stb_cmfb", "stb_cmfb_reset"])
-def test_stb_cmfb_deck_reads_the_loop_behind_a_soft_driver(bench, tmp_path, capsys):
-    deck = tmp_path / "run.sp"
-    deck.write_text(stb_cmfb_deck_around(bench, (CASES / "soft_driver_loop.spice").read_text()))
+def test_cmfb_loop_reads_the_loop_behind_a_soft_driver(tmp_path, capsys):
+    loop = (Path(__file__).parent.parent / "benches" / "cmfb_loop.spice").read_text()
+    circuit = (CASES / "soft_driver_loop.spice").read_text()
+    (tmp_path / "run.sp").write_text("* cmfb_loop around a test case\n" + circuit + loop + ".end\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
     (tmp_path / "run.log").write_text(result.stdout + result.stderr)
     assert result.returncode == 0, result.stdout + result.stderr
-    code, out = run(bench, tmp_path, capsys)
-    assert code == 0
-    assert float(out.split("=")[1]) == pytest.approx(4.46, abs=0.1)
+    for bench in ("stb_cmfb", "stb_cmfb_reset"):
+        code, out = run(bench, tmp_path, capsys)
+        assert code == 0
+        assert float(out.split("=")[1]) == pytest.approx(4.46, abs=0.1)
 
 
 def test_stb_cmfb_with_a_missing_current_injection_fails(tmp_path, capsys):

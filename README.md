@@ -55,7 +55,7 @@ All figures below come from `.ci/run` on a fresh clone of commit fc7f41c on 2026
 | cmfb VCM over VDD (core.toml) | 0.54 to 0.56 | 0.550 | tt, ss_cold, ff_cold | extracted cmfb | met |
 | input switch on-resistance (core.toml) | at most 2 kOhm | 1.31 kOhm worst | tt, ss_cold, ff_cold | extracted chopper_in | met |
 
-signoff/core.toml runs the kit's DRC and LVS on the three drawn cells (clean and matched) and its planted layout fault is caught; the four faults of batchopexg.toml were caught in the same CI run. That `.ci/run` took 38 minutes (2267 s in `make check`, 275 CPU-minutes) on 8 cores, over the 30 minutes aimed for. Nine of its transients stopped with "timestep too small", seven of them at the release of reset, so four rows above stand pending without their full set of runs. signoff/pending says why each pending row is open, doc/crossings.rst holds the runs outside CI, and doc/datasheet.rst is the datasheet.
+signoff/core.toml runs the kit's DRC and LVS on the three drawn cells (clean and matched) and its planted layout fault is caught; the four faults of batchopexg.toml were caught in the same CI run. That `.ci/run` took 38 minutes (2267 s in `make check`) on 8 cores and 276 CPU-minutes, over the 30 minutes and the 150 CPU-minutes aimed for, so a machine with 2 cores would not finish within CI's 120 minutes (signoff/pending, ci_wall_time). Nine of its transients stopped with "timestep too small", seven of them at the release of reset, so four rows above stand pending without their full set of runs. signoff/pending says why each pending row is open, doc/crossings.rst holds the runs outside CI, and doc/datasheet.rst is the datasheet.
 
 ## Using it
 
