@@ -65,15 +65,14 @@ sim: netlist
 
 # runs outside CI, recorded in doc/crossings.rst; about 50 minutes on 8 cores
 crossings: netlist layout
-	signoff sim crossings/crossings.toml tran_dc stb_ota stb_cmfb stb_cmfb_reset startup --corner ff_hot_low,ss_cold_bcs,ff_cold_wcs \
-	  --samples 0 -j 4 --out build/crossings/corners > build/crossings.corners.log 2>&1 & \
+	{ signoff sim crossings/crossings.toml tran_dc stb_ota stb_cmfb stb_cmfb_reset startup --corner ff_hot_low,ss_cold_bcs,ff_cold_wcs \
+	  --samples 0 -j 4 --out build/crossings/corners > build/crossings.corners.log 2>&1; \
+	  signoff sim crossings/crossings.toml stb_cmfb stb_cmfb_reset \
+	  --corner ff_hot,ff_cold_low,tt_cold_high,tt_hot_high,tt_cold_low,tt_hot_low,ss_cold_high,ss_hot_high \
+	  --samples 0 -j 4 --out build/crossings/loops > build/crossings.loops.log 2>&1; } & \
 	signoff sim crossings/crossings.toml stb_ota overload common_mode fullscale_long \
 	  -j 4 --out build/crossings/cases > build/crossings.cases.log 2>&1 & \
-	wait; \
-	signoff sim crossings/crossings.toml stb_cmfb stb_cmfb_reset \
-	  --corner ff_hot,ff_cold_low,tt_cold_high,tt_hot_high,tt_cold_low,tt_hot_low,ss_cold_high,ss_hot_high \
-	  --samples 0 -j 8 --out build/crossings/loops > build/crossings.loops.log 2>&1; \
-	tail -n 40 build/crossings.corners.log build/crossings.cases.log build/crossings.loops.log
+	wait; tail -n 40 build/crossings.corners.log build/crossings.cases.log build/crossings.loops.log
 
 # test-mode controller: testbench on the RTL, stock flow, reset test on the routed netlist
 CONTROLLER_NETLIST := results/ihp-sg13g2/test_controller/base/6_final.v

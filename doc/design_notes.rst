@@ -456,12 +456,14 @@ Stops after the cmfb's new RZ and CC
    at their release, tran_gain at tt at 5.2 us in the supply ramp and psrr
    sample 17 at 844.8 us), while the cmrr samples 12 and 13 and
    tran_offset samples 14 and 16, which had stopped before, ran through.
-   The rate did not change: 40 psrr decks at tt of 150 us (seeds 101 to
-   140) stopped 4 times with the new cmfb and twice with the first, all at
-   the release, so with the CI's tt mismatch decks of cmrr, psrr and
-   tran_offset 8 and 6 of 100 decks stopped at the release. That first CI
-   run failed, because psrr, whose runs had never stopped before, was not
-   on the pending list; the list now names the runs that stop in it.
+   The rate stayed about the same: 40 psrr decks at tt of 150 us (seeds 101
+   to 140) stopped 4 times with the new cmfb and twice with the first, all
+   at the release, so with the CI's tt mismatch decks of cmrr, psrr and
+   tran_offset 8 and 6 of 100 decks stopped at the release. Outside CI,
+   startup at ss_cold_bcs now stops at its release (72.1 us), where it had
+   settled before (doc/crossings.rst). That first CI run failed, because
+   psrr, none of whose runs had stopped in the CI run before, was not on the
+   pending list. The list now names the runs that stop.
 
 Clock gate on the controller that saved nothing
    A run of tran_offset at tt with the controller's CLK input tied low took
