@@ -8,7 +8,7 @@ CELLS := clock_gen chopper_in cap_network ota cmfb chopper_out lowpass
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim layout layout-rules lvs-netlist sim check test clean crossings controller-bench controller-reset controller-flow
+.PHONY: all netlist cosim layout layout-rules lvs-netlist sim check test clean crossings release-sweep controller-bench controller-reset controller-flow
 
 all: netlist
 
@@ -24,19 +24,29 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "symbols missing in $*"; rm -f $@; exit 1; }
 
-# the controller for ngspice's d_cosim, built by Verilator through ngspice's
-# vlnggen script. vlnggen exits 0 even when Verilator or g++ failed, so the
-# old library is removed first and the new one must be there afterwards.
-COSIM := build/cosim/test_controller_cosim.so
+# the channel logic for ngspice's d_cosim, built by Verilator through ngspice's
+# vlnggen script, once for a deck with one channel and once for a deck with
+# two. vlnggen writes into its working folder and exits 0 even when Verilator
+# or g++ failed, so each library gets its own folder, the old one is removed
+# first and the new one must be there afterwards.
+LOGIC_RTL := rtl/test_controller.sv rtl/reset_sequencer.sv rtl/channel_logic.sv
+COSIM := build/cosim/channel_logic_cosim.so build/cosim/pair/channel_logic_pair_cosim.so
 
 cosim: $(COSIM)
 
-$(COSIM): rtl/test_controller_cosim.v rtl/test_controller.sv
-	@rm -rf build/cosim
+build/cosim/channel_logic_cosim.so: rtl/channel_logic_cosim.v $(LOGIC_RTL)
+	@rm -rf $@ build/cosim/channel_logic_cosim_obj_dir
 	@mkdir -p build/cosim
-	cd build/cosim && ngspice -b vlnggen -- --top-module test_controller_cosim \
-	  ../../rtl/test_controller_cosim.v ../../rtl/test_controller.sv > vlnggen.log 2>&1
+	cd build/cosim && ngspice -b vlnggen -- --top-module channel_logic_cosim \
+	  ../../rtl/channel_logic_cosim.v $(LOGIC_RTL:%=../../%) > vlnggen.log 2>&1
 	@test -s $@ || { echo "vlnggen built no $@"; tail -20 build/cosim/vlnggen.log; exit 1; }
+
+build/cosim/pair/channel_logic_pair_cosim.so: rtl/channel_logic_pair_cosim.v rtl/channel_logic_cosim.v $(LOGIC_RTL)
+	@rm -rf build/cosim/pair
+	@mkdir -p build/cosim/pair
+	cd build/cosim/pair && ngspice -b vlnggen -- --top-module channel_logic_pair_cosim \
+	  ../../../rtl/channel_logic_pair_cosim.v ../../../rtl/channel_logic_cosim.v $(LOGIC_RTL:%=../../../%) > vlnggen.log 2>&1
+	@test -s $@ || { echo "vlnggen built no $@"; tail -20 build/cosim/pair/vlnggen.log; exit 1; }
 
 # layout: one Magic script a drawn cell, GDS into build/layout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -74,12 +84,20 @@ crossings: netlist layout
 	  -j 4 --out build/crossings/cases > build/crossings.cases.log 2>&1 & \
 	wait; tail -n 40 build/crossings.corners.log build/crossings.cases.log build/crossings.loops.log
 
-# test-mode controller: testbench on the RTL, stock flow, reset test on the routed netlist
-CONTROLLER_NETLIST := results/ihp-sg13g2/test_controller/base/6_final.v
+# the first 150 us of a channel deck at every crossing and of 60 mismatch decks
+# at tt on seeds that CI does not use: every run must pass the release of
+# reset, recorded in doc/crossings.rst; about 15 minutes on 8 cores
+release-sweep: netlist layout
+	@mkdir -p build
+	signoff sim crossings/crossings.toml release --seed 1 -j 6 --out build/release_sweep > build/release_sweep.log 2>&1; \
+	  tail -n 20 build/release_sweep.log
+
+# channel logic: testbench on the RTL, stock flow, reset test on the routed netlist
+CONTROLLER_NETLIST := results/ihp-sg13g2/channel_logic/base/6_final.v
 
 controller-bench:
 	@mkdir -p build/controller
-	@iverilog -g2012 -o build/controller/bench.vvp rtl/test_controller.sv tests/controller/controller_tb.sv
+	@iverilog -g2012 -o build/controller/bench.vvp $(LOGIC_RTL) tests/controller/controller_tb.sv
 	@vvp -n build/controller/bench.vvp | tee build/controller/bench.log
 	@grep -q '^checks = ' build/controller/bench.log
 

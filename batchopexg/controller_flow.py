@@ -1,4 +1,4 @@
-"""Figures of the controller's flow run: routing violations and worst slack.
+"""Figures of the channel logic's flow run: routing violations and worst slack.
 
 Run as `python3 -m batchopexg.controller_flow WORK` on the folder that
 flow/controller_flow.sh filled. Prints `name = value` lines and exits non-zero
@@ -12,8 +12,8 @@ from pathlib import Path
 
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
-LOGS = "logs/ihp-sg13g2/test_controller/base"
-REPORTS = "reports/ihp-sg13g2/test_controller/base"
+LOGS = "logs/ihp-sg13g2/channel_logic/base"
+REPORTS = "reports/ihp-sg13g2/channel_logic/base"
 
 
 class Unreadable(Exception):

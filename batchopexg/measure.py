@@ -101,6 +101,27 @@ def phase_gain_db(response):
     return signed_db(ratio)
 
 
+def edges(t, v, level, rising):
+    """Times at which v crosses level upwards (rising) or downwards, interpolated."""
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def first_pulse(t, v, level, start):
+    """Start and end of the first pulse of v above level that begins after start."""
+    rising = edges(t, v, level, True)
+    rising = rising[rising > start]
+    if len(rising) == 0:
+        raise MeasureError(f"no pulse above {level:g} after {start:g}")
+    falling = edges(t, v, level, False)
+    falling = falling[falling > rising[0]]
+    if len(falling) == 0:
+        raise MeasureError(f"the pulse from {rising[0]:g} does not end")
+    return rising[0], falling[0]
+
+
 def settle_time(t, v, final, tolerance, start, hold):
     """Time after `start` from which v stays within tolerance * |final| of final.
 

@@ -156,17 +156,10 @@ def switch_block(folder, header, netlist):
     return {"r_switch": values[0] * 1e3}
 
 
-def edges(t, v, level, rising):
-    above = v > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
-
-
 def on_time(t, v, level, start, stop):
     """Time above level within [start, stop], from interpolated crossings."""
-    rising = edges(t, v, level, True)
-    falling = edges(t, v, level, False)
+    rising = measure.edges(t, v, level, True)
+    falling = measure.edges(t, v, level, False)
     times = np.sort(np.concatenate(([start, stop], rising, falling)))
     times = times[(times >= start) & (times <= stop)]
     middles = (times[:-1] + times[1:]) / 2
@@ -186,8 +179,8 @@ def clock_block(folder, header, netlist, vdd):
     # delay from each input phase turning on to its output phase
     skew = []
     for phase in ("1", "2"):
-        inputs = edges(t, data["ph" + phase], vdd / 2, True)
-        outputs = edges(t, data["po" + phase], vdd / 2, True)
+        inputs = measure.edges(t, data["ph" + phase], vdd / 2, True)
+        outputs = measure.edges(t, data["po" + phase], vdd / 2, True)
         for edge in inputs[inputs > start]:
             after = outputs[outputs > edge - post.CHOP_PERIOD / 4]
             if len(after) == 0:

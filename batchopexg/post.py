@@ -20,7 +20,8 @@ NOMINAL_GAIN = 100.0
 # run lengths of the decks; a run that stopped early gives no figure
 STOP = {"tran_dc": 600e-6, "tran_dc_fullscale": 600e-6, "tran_gain": 1.3e-3, "tran_offset": 300e-6,
         "cmrr": 1.1e-3, "psrr": 1.1e-3, "startup": 600e-6, "startup_offset": 600e-6, "reset_current": 60e-6,
-        "overload": 1.5e-3, "common_mode": 2.3e-3, "fullscale_long": 10e-3, "test_mode": 984e-6}
+        "overload": 1.5e-3, "common_mode": 2.3e-3, "fullscale_long": 10e-3, "test_mode": 984e-6,
+        "release": 150e-6}
 
 # what ngspice prints when its .op failed and it took the end of a short
 # transient instead; such a state is no operating point
@@ -248,6 +249,28 @@ def startup_offset(folder):
     return {"settle_us": _settle(data["time"], data["late"], STOP["startup_offset"], STARTUP_EN_RISE, "offset")}
 
 
+def release(folder):
+    """When RST falls, and how long the first INN-side phase after it lasts.
+
+    A first phase shorter than a half period, less the break-before-make gap,
+    is a runt: the release raced a phase change of the clock generator.
+    """
+    names = ["rst", "ph1", "ph2", "pn1", "pn2", "po1", "po2"]
+    data = measure.read_table(os.path.join(folder, "release.dat"), ["time", *names])
+    t = data["time"]
+    if t[-1] < STOP["release"] * (1 - 1e-9):
+        raise measure.MeasureError(f"release: the run ends at {t[-1]:g} s, before {STOP['release']:g} s")
+    level = np.max(data["rst"]) / 2
+    if level < 0.3:
+        raise measure.MeasureError(f"release: RST never rises above {2 * level:.3f} V")
+    falls = measure.edges(t, data["rst"], level, False)
+    if len(falls) == 0:
+        raise measure.MeasureError("release: RST never falls")
+    pulses = [measure.first_pulse(t, data[name], level, falls[0]) for name in ("pn1", "pn2")]
+    rise, fall = min(pulses)
+    return {"release_us": falls[0] * 1e6, "first_phase_us": (fall - rise) * 1e6}
+
+
 BENCHES = {
     "tran_dc": tran_dc,
     "tran_dc_fullscale": tran_dc_fullscale,
@@ -266,6 +289,7 @@ BENCHES = {
     "common_mode": common_mode,
     "fullscale_long": fullscale_long,
     "test_mode": test_mode,
+    "release": release,
 }
 
 

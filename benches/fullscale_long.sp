@@ -9,14 +9,14 @@ vinn eln ecm -1.25m
 xbench elp eln inp inn clk ibias outp outn chopped_bench
 xdut inp inn outp outn clk en ibias 0 0 0 tdo vdd 0 batchopexg
 
-.save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.xcore.vcm)
+.save v(outp) v(outn) v(xdut.xchannel.xp) v(xdut.xchannel.xn) v(xdut.xchannel.xcore.vcm)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 20n 10m 0 100n uic
 let out = v(outp) - v(outn)
-let input_cm = (v(xdut.xp) + v(xdut.xn)) / 2 - v(xdut.xcore.vcm)
+let input_cm = (v(xdut.xchannel.xp) + v(xdut.xchannel.xn)) / 2 - v(xdut.xchannel.xcore.vcm)
 wrdata fullscale_long.dat out input_cm
 .endc
 .end

@@ -10,8 +10,9 @@ vinn eln ecm -1.25m
 * a 3-sigma OTA offset placed in series with XP, which reset must store on Cin
 xbench elp eln inp inn clk ibias outp outn chopped_bench
 voffset xpg xp 6m
-xclock clk en biasok ph1 ph1b ph2 ph2b pn1 pn1b pn2 pn2b po1 po1b po2 po2b rst vdd 0 clock_gen
-xcore inp inn outp outn ph1 ph1b ph2 ph2b pn1 pn1b pn2 pn2b po1 po1b po2 po2b rst biasok ibias 0 0 0
+xlogic clk en biasok 0 0 tdo injp injn rst vdd 0 channel_logic
+xclock clk rst ph1 ph1b ph2 ph2b pn1 pn1b pn2 pn2b po1 po1b po2 po2b vdd 0 clock_gen
+xcore inp inn outp outn ph1 ph1b ph2 ph2b pn1 pn1b pn2 pn2b po1 po1b po2 po2b rst biasok ibias 0 injp injn
 + xp xn xpg xn yp yn cmc cmc vdd 0 batchopexg_core
 
 .save v(outp) v(outn)

@@ -1,9 +1,11 @@
 The channel
 ===========
 
-The channel is seven leaf cells joined in spice/batchopexg.spice: clock_gen,
-the test-mode controller (spice/test_controller.spice), and batchopexg_core
-with the other six, whose OTA inputs, OTA outputs and common-mode control
+The channel is the channel logic (spice/channel_logic.spice) above the
+analog channel, joined in spice/batchopexg.spice. The logic holds the reset
+sequencer and the test-mode controller and drives RST, INJP and INJN. The
+analog channel (batchopexg_channel) is clock_gen and batchopexg_core with the
+other six leaf cells, whose OTA inputs, OTA outputs and common-mode control
 are ports so that a bench can open a loop. The
 electrodes reach chopper_in, which swaps INP and INN onto AP and AN at 50 kHz.
 Cin (104 units of 40 fF) couples the chopped input into the OTA's inputs XP
@@ -26,10 +28,16 @@ its own end, so the pair conducts alike both ways.
 Reset and start-up
 ------------------
 
-RST is high while EN or BIASOK is low. Once both are high, clock_gen
-charges a 2.4 pF MIM capacitor through a stack of 16 long PMOS, and a Schmitt
-trigger drops RST when it crosses the upper threshold, about 40 us later at tt, so that the supply, the
-bias and the OTA inputs have settled before the loop opens. While RST is high
+RST is high while EN or BIASOK is low. The reset sequencer in the channel
+logic sets it at once, and releases it by counting CLK: EN and BIASOK pass a
+two-stage synchroniser on the rising edge, one more period is counted, and RST
+falls at the next falling edge, 50 to 70 us after both are high, so that the
+supply, the bias and the OTA inputs have settled before the loop opens (74.8
+us after the start of the supply ramp at tt, where BIASOK rises at 5.3 us).
+Inside clock_gen, RST sets the internal reset at once, but reset ends only
+when both phases are off, in the break-before-make gap after the falling
+edge. Leaving reset is then an ordinary change to phase 2, with its full gap
+and a whole half period, whatever the delays of the logic. While RST is high
 the reset switches short each Cfb, so the OTA sits as a unity-gain buffer at
 VOCM, the INP-side switches of chopper_in are both on, so AP and AN sit
 together at INP while INN is left open and no DC current flows between the
@@ -113,22 +121,22 @@ computes
 with Ctest/Cin = 1/104. For R_s = 10 kOhm and T = 20 us the correction is
 0.85% at tt.
 
-In simulation the controller is its RTL (rtl/test_controller.sv) running in
-ngspice's d_cosim. ``make cosim``, which ``make netlist`` runs, builds it with
-Verilator through ngspice's vlnggen script into build/cosim. The wrapper
-rtl/test_controller_cosim.v gives it one input and one output vector, because
-vlnggen orders single-bit ports in its own way. An adc_bridge reads CLK, TEN
-and TDI at VDD/2 with 50 ps of delay, d_cosim adds 0.5 ns, and a dac_bridge
-with 0.2 ns edges drives three sg13g2_buf_1 cells from the kit's standard
-cell SPICE, which drive INJP, INJN and TDO.
+In simulation the channel logic is its RTL (rtl/channel_logic.sv with
+rtl/reset_sequencer.sv and rtl/test_controller.sv) running in ngspice's
+d_cosim. ``make cosim``, which ``make netlist`` runs, builds it with Verilator
+through ngspice's vlnggen script into build/cosim. The wrapper
+rtl/channel_logic_cosim.v gives it one input and one output vector, because
+vlnggen orders single-bit ports in its own way. An adc_bridge reads CLK, TEN,
+TDI, EN and BIASOK at VDD/2 with 50 ps of delay, d_cosim adds 0.5 ns, and a
+dac_bridge with 0.2 ns edges drives cells from the kit's standard cell SPICE:
+sg13g2_buf_1 on INJP, INJN and TDO, and sg13g2_buf_2 on RST. Verilator starts
+every register at 0, which the sequencer reads as reset, so RST is high from
+the first time point.
 
-Two limits of d_cosim shape the benches. Every controller in a deck needs
-its own irreversible place, or ngspice crashes at the second one, so a
-second channel in one deck is instantiated with ``controller=2``. vlnggen's
-shim also keeps the last outputs of all instances in one table, so in a deck
-with two channels a running controller misses output changes. Only one
-controller in a deck may therefore have TEN high. The startup bench has two
-channels, both with TEN low.
+vlnggen's shim keeps the last outputs of all d_cosim instances in a deck in
+one table, so a deck holds one logic instance. The startup bench, with two
+channels, drives both from channel_logic_pair (rtl/channel_logic_pair_cosim.v),
+one d_cosim instance with the signals of both channels in its vectors.
 
 The test_mode testbench (benches/test_mode.sp) drives the channel through
 the fixture's 10 kOhm electrodes, which are shorted, with VTEST = 100 mV. It

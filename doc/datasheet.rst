@@ -56,7 +56,8 @@ Pins
    * - EN
      - in
      - static
-     - 0 holds the channel in reset, 1 runs it
+     - 0 holds the channel in reset, 1 runs it; reset ends 50 to 70 us
+       after EN and the bias are both up, at a falling CLK edge
    * - IBIAS
      - in
      - 1 uA
@@ -249,7 +250,7 @@ Area
 ----
 
 Areas of the drawn cells, from ``signoff run signoff/core.toml`` in the CI
-run of fc7f41c on 2026-12-26, and of the routed controller from its flow run
+run of fc7f41c on 2026-12-26, and of the routed channel logic from its flow run
 (doc/controller.rst). They are reported, not limited.
 
 .. list-table::
@@ -267,8 +268,8 @@ run of fc7f41c on 2026-12-26, and of the routed controller from its flow run
    * - chopper_in
      - 1463 um2
      - images/chopper_in.png
-   * - test_controller (sg13g2_stdcell, 227 cells)
-     - 137 um x 137 um die, 41% of the core filled
+   * - channel_logic (sg13g2_stdcell, 240 cells)
+     - 141 um x 141 um die, 41% of the core filled
      - not drawn here
 
 .. image:: images/ota.png

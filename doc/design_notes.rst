@@ -465,6 +465,26 @@ Stops after the cmfb's new RZ and CC
    psrr, none of whose runs had stopped in the CI run before, was not on the
    pending list. The list now names the runs that stop.
 
+Release of reset moved into the channel logic
+   The stops at the release came from the Schmitt trigger's slow snap, where
+   the whole Newton iterate left the supply range (above), and no solver
+   setting removed them. The release is now a reset sequencer in the channel
+   logic (rtl/reset_sequencer.sv, doc/controller.rst): EN and BIASOK pass a
+   two-stage synchroniser, one more CLK period is counted, and RST falls at
+   the next falling edge. It reaches the analog channel from d_cosim through
+   a dac_bridge with 0.2 ns edges and the kit's sg13g2_buf_2, a breakpoint
+   for ngspice. clock_gen lost its MIM ramp, PMOS stack and trigger. At tt
+   RST fell at 74.77 us, 0.8 ns after CLK crossed VDD/2, while clock_gen's
+   phase 1 ends about 0.8 ns after it, so the two race. clock_gen therefore
+   ends its own reset only while both phases are off (an AOI gate that
+   holds reset until the break-before-make gap), and leaving reset is an
+   ordinary change to phase 2 with its 9 ns gap. In a block run at tt with
+   RST dropped in the middle of phase 2 or 1.5 ns before the CLK edge,
+   reset waited for the next gap each time. With the same hand-made decks
+   as above (the first 150 us at tt, not kept), psrr on seeds 101 to 140,
+   cmrr on 141 to 160 and inputs shorted on 161 to 180, none of 80 stopped,
+   where 4 of the 40 psrr decks had stopped with the trigger.
+
 Clock gate on the controller that saved nothing
    A run of tran_offset at tt with the controller's CLK input tied low took
    16 s for 100 us against 26 s with CLK, which pointed at the controller's
@@ -637,7 +657,9 @@ Two controllers in one deck
    finished, but a controller with TEN high beside one in reset missed some of
    its output changes, because vlnggen's shim keeps the last outputs of every
    instance in one static table. In the startup bench both are in reset, and
-   the test_mode bench has a single channel.
+   the test_mode bench has a single channel. Once the logic also drove RST,
+   both channels changed their outputs, so the startup bench now drives its
+   two channels from one d_cosim instance (channel_logic_pair).
 
 A controller library that failed to load
    With build/cosim missing, d_cosim printed that it failed to load the

@@ -254,3 +254,18 @@ Found in the drawn core
      - blocks the specification
      - stb_cmfb injects both ways. RZ 7 um, CC 8.3 pF.
      - cmfb_pm, cmfb_pm_reset, crossings
+   * - U1
+     - Runs stopped with "timestep too small" in the slow snap of the
+       Schmitt trigger that released reset, so locked rows lacked runs.
+     - blocks the specification
+     - A reset sequencer in the channel logic releases RST at a falling CLK
+       edge through a bridge and a kit buffer. The MIM ramp and the trigger
+       are gone.
+     - every locked row with all its runs; release_time and
+       release_time_mismatch (make release-sweep)
+   * - U6
+     - RST from the logic races clock_gen's own phase change at the release,
+       which can leave a runt phase or no break-before-make gap.
+     - minor
+     - clock_gen ends its internal reset only while both phases are off.
+     - release_phase (make release-sweep); startup

@@ -1,11 +1,11 @@
-# test_controller on sg13g2_stdcell through the stock ORFS flow
+# channel_logic on sg13g2_stdcell through the stock ORFS flow
 CONTROLLER_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
 
-export DESIGN_NAME = test_controller
+export DESIGN_NAME = channel_logic
 export PLATFORM = ihp-sg13g2
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(CONTROLLER_ROOT)/rtl/test_controller.sv
+export VERILOG_FILES = $(addprefix $(CONTROLLER_ROOT)/rtl/,test_controller.sv reset_sequencer.sv channel_logic.sv)
 export SDC_FILE = $(CONTROLLER_ROOT)/flow/constraint.sdc
 
 # floorplan

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# test_controller through the stock ORFS flow, then its figures
+# channel_logic through the stock ORFS flow, then its figures
 set -euo pipefail
 
 work=${1:-build/controller_flow}
@@ -17,7 +17,7 @@ if ! make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME=. NUM_C
   exit 1
 fi
 
-if ! CONTROLLER_RESULTS=results/ihp-sg13g2/test_controller/base \
+if ! CONTROLLER_RESULTS=results/ihp-sg13g2/channel_logic/base \
   openroad -exit -no_init -threads 1 "$root/flow/timing.tcl" > timing.log 2>&1; then
   echo "the timing run failed; see $work/timing.log" >&2
   exit 1

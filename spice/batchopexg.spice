@@ -1,14 +1,20 @@
 * batchopexg channel
 
-.include test_controller.spice
+.include channel_logic.spice
 
-* A second channel in one deck passes controller=2 (see test_controller.spice).
-.subckt batchopexg INP INN OUTP OUTN CLK EN IBIAS VTEST TEN TDI TDO VDD VSS controller=1
-xcontroller CLK TEN TDI TDO INJP INJN VDD VSS test_controller index={controller}
-xclock CLK EN BIASOK PH1 PH1B PH2 PH2B PN1 PN1B PN2 PN2B PO1 PO1B PO2 PO2B RST VDD VSS clock_gen
+* the channel logic (reset sequencer and test-mode controller) and the analog channel
+.subckt batchopexg INP INN OUTP OUTN CLK EN IBIAS VTEST TEN TDI TDO VDD VSS
+xlogic CLK EN BIASOK TEN TDI TDO INJP INJN RST VDD VSS channel_logic
+xchannel INP INN OUTP OUTN CLK RST BIASOK IBIAS VTEST INJP INJN VDD VSS batchopexg_channel
+.ends batchopexg
+
+* The analog channel, which takes RST, INJP and INJN from the logic. A bench
+* with two channels in one deck drives both from one channel_logic_pair.
+.subckt batchopexg_channel INP INN OUTP OUTN CLK RST BIASOK IBIAS VTEST INJP INJN VDD VSS
+xclock CLK RST PH1 PH1B PH2 PH2B PN1 PN1B PN2 PN2B PO1 PO1B PO2 PO2B VDD VSS clock_gen
 xcore INP INN OUTP OUTN PH1 PH1B PH2 PH2B PN1 PN1B PN2 PN2B PO1 PO1B PO2 PO2B RST BIASOK IBIAS VTEST INJP INJN
 + XP XN XP XN YP YN CMC CMC VDD VSS batchopexg_core
-.ends batchopexg
+.ends batchopexg_channel
 
 * Everything but the clock generator, with both loops brought out. The OTA's
 * input gates (XPG, XNG) and its common-mode control input (CMCG) are ports

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,6 +9,7 @@ from batchopexg import controller_flow
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
+LOGIC_RTL = [ROOT / "rtl" / name for name in ("test_controller.sv", "reset_sequencer.sv", "channel_logic.sv")]
 TIMING = (CASES / "controller_timing.log").read_text()
 ROUTE_LOG = (CASES / "controller_route.log").read_text()
 ROUTE_REPORT = (CASES / "controller_route_drc.rpt").read_text()
@@ -93,20 +95,26 @@ def test_main_fails_on_a_missing_report(tmp_path, capsys):
     assert " = " not in capsys.readouterr().out
 
 
-def reset_test(netlist):
-    return subprocess.run([ROOT / "tests/controller/run_reset.sh", netlist], cwd=ROOT, capture_output=True, text=True)
+def reset_test(*netlists):
+    return subprocess.run([ROOT / "tests/controller/run_reset.sh", *netlists], cwd=ROOT, capture_output=True, text=True)
 
 
 def test_reset_counts_unknown_and_floating_outputs():
     done = reset_test(CASES / "controller_unreset.v")
     assert done.returncode == 0, done.stderr
-    assert done.stdout == "unknown_outputs = 2\n"
+    assert done.stdout == "unknown_outputs = 3\n"
 
 
 def test_reset_of_the_rtl_is_clean():
-    done = reset_test(ROOT / "rtl/test_controller.sv")
+    done = reset_test(*LOGIC_RTL)
     assert done.returncode == 0, done.stderr
     assert done.stdout == "unknown_outputs = 0\n"
+
+
+def test_reset_fails_without_a_netlist():
+    done = reset_test()
+    assert done.returncode != 0
+    assert "unknown_outputs" not in done.stdout
 
 
 @pytest.mark.parametrize("netlist", [CASES / "controller_reset_garbled.v", CASES / "no_such_netlist.v"])
@@ -114,3 +122,27 @@ def test_reset_fails_without_a_readable_netlist(netlist):
     done = reset_test(netlist)
     assert done.returncode != 0
     assert "unknown_outputs" not in done.stdout
+
+
+# The testbench on a copy of the RTL, with a planted release at the rising edge
+
+def bench_figures(rtl_folder, work):
+    vvp = work / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", vvp, *(rtl_folder / path.name for path in LOGIC_RTL),
+                    ROOT / "tests/controller/controller_tb.sv"], check=True)
+    out = subprocess.run(["vvp", "-n", vvp], check=True, capture_output=True, text=True).stdout
+    return {name: int(value) for name, value in re.findall(r"(?m)^(failures|checks) = (\d+)$", out)}
+
+
+def test_bench_passes_the_rtl(tmp_path):
+    found = bench_figures(ROOT / "rtl", tmp_path)
+    assert found["failures"] == 0
+    assert found["checks"] > 50000
+
+
+def test_bench_catches_a_release_at_the_rising_edge(tmp_path):
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    subprocess.run(["git", "apply", ROOT / "tests/controller/sequencer_rising_release.patch"], cwd=tmp_path, check=True)
+    assert "posedge CLK or negedge enabled)\n    if (!enabled) running" in (tmp_path / "rtl/reset_sequencer.sv").read_text()
+    found = bench_figures(tmp_path / "rtl", tmp_path)
+    assert found["failures"] > 100

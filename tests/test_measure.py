@@ -238,3 +238,15 @@ def test_read_table_refuses_bad_files(tmp_path):
         measure.read_table(CASES / "garbled_tran_dc.dat", ["time", "out", "in", "idd"])
     with pytest.raises(measure.MeasureError):
         measure.read_table(CASES / "short_header_tran_dc.dat", ["time", "out", "in", "idd"])
+
+
+def test_first_pulse_after_start_and_its_failures():
+    t = np.linspace(0, 10, 1001)
+    v = np.where(((t > 2) & (t < 3)) | ((t > 5) & (t < 8)), 1.0, 0.0)
+    assert measure.first_pulse(t, v, 0.5, 0) == pytest.approx((2.005, 2.995), abs=0.006)
+    assert measure.first_pulse(t, v, 0.5, 4) == pytest.approx((5.005, 7.995), abs=0.006)
+    assert measure.edges(t, -v, -0.5, True) == pytest.approx([2.995, 7.995], abs=0.006)
+    with pytest.raises(measure.MeasureError):
+        measure.first_pulse(t, v, 0.5, 9)
+    with pytest.raises(measure.MeasureError):
+        measure.first_pulse(t, np.where(t > 6, 1.0, 0.0), 0.5, 0)

@@ -306,3 +306,52 @@ def test_test_mode_missing_garbled_or_short_fails(tmp_path, capsys):
     plus, minus = injection_levels(101.0, 0.0)
     write_test_mode(tmp_path / "test_mode.dat", plus, minus, stop=900e-6)
     assert run("test_mode", tmp_path, capsys) == (1, "")
+
+
+# release: RST falls at 74.77 us, and the phases alternate every 10 us after a 9 ns gap
+
+def release_table(path, runt=False, stop=150e-6, first="pn2"):
+    t = np.linspace(0, stop, 150001)
+    high = lambda start, end: np.where((t > start) & (t < end), 1.2, 0.0)
+    release = 74.77e-6
+    rst = np.where(t < release, 1.2, 0.0)
+    inn = {"pn1": np.zeros_like(t), "pn2": np.zeros_like(t)}
+    second = "pn1" if first == "pn2" else "pn2"
+    for k in range(4):
+        start = release + 9e-9 + k * 10e-6
+        inn[first if k % 2 == 0 else second] += high(start, start + 9.99e-6)
+    if runt:
+        inn[second] += high(release + 1e-9, release + 3e-9)
+    table = {"time": t, "rst": rst, "ph1": rst, "ph2": rst, **inn, "po1": inn["pn1"], "po2": inn["pn2"]}
+    write_table(path, {name: table[name] for name in ("time", "rst", "ph1", "ph2", "pn1", "pn2", "po1", "po2")})
+
+
+@pytest.mark.parametrize("first", ["pn1", "pn2"])
+def test_release_time_and_whole_first_phase(tmp_path, capsys, first):
+    release_table(tmp_path / "release.dat", first=first)
+    code, out = run("release", tmp_path, capsys)
+    assert code == 0
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert float(figures["release_us"]) == pytest.approx(74.77, abs=0.002)
+    assert float(figures["first_phase_us"]) == pytest.approx(9.99, abs=0.002)
+
+
+def test_release_finds_a_runt(tmp_path, capsys):
+    release_table(tmp_path / "release.dat", runt=True)
+    code, out = run("release", tmp_path, capsys)
+    assert code == 0
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert float(figures["first_phase_us"]) == pytest.approx(0.002, abs=0.0005)
+
+
+def test_release_that_stopped_never_released_or_is_missing_fails(tmp_path, capsys):
+    assert run("release", tmp_path, capsys)[0] != 0
+    release_table(tmp_path / "release.dat", stop=100e-6)
+    assert run("release", tmp_path, capsys)[0] != 0
+    t = np.linspace(0, 150e-6, 1001)
+    flat = {name: np.full_like(t, 1.2) for name in ("rst", "ph1", "ph2", "pn1", "pn2", "po1", "po2")}
+    write_table(tmp_path / "release.dat", {"time": t, **flat})
+    assert run("release", tmp_path, capsys)[0] != 0
+    (tmp_path / "release.dat").write_text("time rst ph1 ph2 pn1 pn2 po1 po2\n0 1.2 x\n1 0 0\n")
+    code, out = run("release", tmp_path, capsys)
+    assert code != 0 and out == ""

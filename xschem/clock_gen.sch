@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {clock_gen: non-overlapping chopper phases and reset release delay} -260 -260 0 0 0.5 0.5 {}
-T {The top row buffers and delays CLK into the two phases, the next two rows gate PH1 and PH2 with their PN and PO copies, and the bottom row releases RST} -260 -200 0 0 0.3 0.3 {}
+T {clock_gen: non-overlapping chopper phases, held while RST} -260 -260 0 0 0.5 0.5 {}
+T {The top row buffers and delays CLK into the two phases, the next two rows gate PH1 and PH2 with their PN and PO copies, and the bottom row lets RST go only between two phases} -260 -200 0 0 0.3 0.3 {}
 T {only load on CLK,
 which comes through 1k} 130 200 0 0 0.2 0.2 {}
 T {MDSP and MDSN starve
@@ -44,30 +44,8 @@ T {estimated wire loads, 30f to
 chopper_in and 10f to chopper_out} 3040 1560 0 0 0.2 0.2 {}
 T {the PH2 gates, drawn as the PH1 gates above} 180 1940 0 0 0.2 0.2 {}
 T {estimated wire loads} 3040 2570 0 0 0.2 0.2 {}
-T {holds the release ramp at 0
-while EN or BIASOK is low} 180 2930 0 0 0.2 0.2 {}
-T {16 in series, 160 um of channel, about 10 nA.
-The stack charges CRL once EN and BIASOK are
-high, about 40 us at tt. It holds no state, so
-nothing can flip between time steps} 680 2900 0 0 0.2 0.2 {}
-T {MRC empties the ramp
-within 1 us. CRL of 2.4 pF
-sets the delay with the stack} 1560 2920 0 0 0.2 0.2 {}
-T {Schmitt trigger, snaps RST down once the ramp
-passes its upper threshold. A plain inverter chain
-let RST fall over a microsecond, with the chopper
-switches half on. MTFP and MTFN set the hysteresis} 1880 2890 0 0 0.2 0.2 {}
-T {one unit, slows the snap
-to about 1 ns. In a faster
-snap ngspice lost its time
-step now and then} 2635 3510 0 0 0.2 0.2 {}
-T {buffers the trigger} 2780 2940 0 0 0.2 0.2 {}
-T {drives cap_network
-and 14 gates} 3080 2930 0 0 0.2 0.2 {}
-T {fans out to 8 gates} 3380 2940 0 0 0.2 0.2 {}
 C {ipin.sym} 0 400 0 0 {name=p_clk lab=CLK}
-C {ipin.sym} 0 3300 0 0 {name=p_en lab=EN}
-C {ipin.sym} 0 3500 0 0 {name=p_biasok lab=BIASOK}
+C {ipin.sym} 0 3250 0 0 {name=p_rst lab=RST}
 C {opin.sym} 480 1400 0 0 {name=p_ph1 lab=PH1}
 C {opin.sym} 920 1400 0 0 {name=p_ph1b lab=PH1B}
 C {opin.sym} 480 2400 0 0 {name=p_ph2 lab=PH2}
@@ -80,7 +58,6 @@ C {opin.sym} 2660 1360 0 0 {name=p_po1 lab=PO1}
 C {opin.sym} 2880 1400 0 0 {name=p_po1b lab=PO1B}
 C {opin.sym} 2660 2360 0 0 {name=p_po2 lab=PO2}
 C {opin.sym} 2880 2400 0 0 {name=p_po2b lab=PO2B}
-C {opin.sym} 3240 3300 0 0 {name=p_rst lab=RST}
 C {iopin.sym} -260 0 0 1 {name=p_vdd lab=VDD}
 C {iopin.sym} -260 3800 0 1 {name=p_vss lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 120 0 0 {name=MCKP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -157,41 +134,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2360 2680 0 0 {name=MO2NA l=0.13u w=0.15u ng=1 m=
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 2680 0 0 {name=MO2NB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2120 0 0 {name=MOB2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2680 0 0 {name=MOB2N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 3120 0 0 {name=MENPA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 3120 0 0 {name=MENPB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 3600 0 0 {name=MENNA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3680 0 0 {name=MENNB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 3120 0 0 {name=MRL1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 3200 0 0 {name=MRL2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 3280 0 0 {name=MRL3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 3360 0 0 {name=MRL4 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3360 2 1 {name=MRL5 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3280 2 1 {name=MRL6 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3200 2 1 {name=MRL7 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3120 2 1 {name=MRL8 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 3120 0 0 {name=MRL9 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 3200 0 0 {name=MRL10 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 3280 0 0 {name=MRL11 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 3360 0 0 {name=MRL12 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 3360 2 1 {name=MRL13 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 3280 2 1 {name=MRL14 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 3200 2 1 {name=MRL15 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 3120 2 1 {name=MRL16 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3680 0 0 {name=MRC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1800 3680 0 0 {name=CRL model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3120 0 0 {name=MTP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3200 0 0 {name=MTP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3600 0 0 {name=MTN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3680 0 0 {name=MTN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 3240 2 1 {name=MTFP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3560 2 1 {name=MTFN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2620 3460 0 0 {name=CRB model=cap_cmim w=5.15u l=5.15u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 3120 0 0 {name=MRBP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3680 0 0 {name=MRBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 3120 0 0 {name=MRSP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 3680 0 0 {name=MRSN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 3120 0 0 {name=MRIP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 3680 0 0 {name=MRIN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} 2600 700 0 0 {name=CWC1 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
 C {capa.sym} 2760 700 0 0 {name=CWC2 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
 C {capa.sym} 2920 700 0 0 {name=CWC3 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
@@ -491,7 +433,7 @@ C {lab_pin.sym} 0 1450 0 0 {name=l25 lab=run}
 N 0 1470 820 1470 {}
 N 820 1470 1260 1470 {}
 N 1260 1470 2540 1470 {}
-C {lab_pin.sym} 0 1470 0 0 {name=l26 lab=RST}
+C {lab_pin.sym} 0 1470 0 0 {name=l26 lab=reset}
 N 3100 1640 3100 1670 {}
 N 3260 1640 3260 1670 {}
 N 3420 1640 3420 1670 {}
@@ -650,7 +592,7 @@ C {lab_pin.sym} 0 2450 0 0 {name=l45 lab=run}
 N 0 2470 820 2470 {}
 N 820 2470 1260 2470 {}
 N 1260 2470 2540 2470 {}
-C {lab_pin.sym} 0 2470 0 0 {name=l46 lab=RST}
+C {lab_pin.sym} 0 2470 0 0 {name=l46 lab=reset}
 N 3100 2640 3100 2670 {}
 N 3260 2640 3260 2670 {}
 N 3420 2640 3420 2670 {}
@@ -669,6 +611,20 @@ C {lab_pin.sym} 3420 2640 0 0 {name=l49 lab=PN2}
 C {lab_pin.sym} 3580 2640 0 0 {name=l50 lab=PN2B}
 C {lab_pin.sym} 3740 2640 0 0 {name=l51 lab=PO2}
 C {lab_pin.sym} 3900 2640 0 0 {name=l52 lab=PO2B}
+T {busy while either phase
+is on. Minimum size,
+it drives two gates} 180 2880 0 0 0.2 0.2 {}
+T {run falls at once with RST. Once RST is low,
+reset holds run low until both phases are off,
+so reset always ends in the break-before-make
+gap and the next phase is a whole one.
+Two in series, so twice the width of a
+plain inverter that drives 8 gates} 640 2820 0 0 0.2 0.2 {}
+T {drives 14 gates} 1380 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3120 0 0 {name=MBUSYPA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3120 0 0 {name=MBUSYPB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3600 0 0 {name=MBUSYNA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3680 0 0 {name=MBUSYNB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 220 3090 220 3000 {}
 N 420 3090 420 3000 {}
 N 220 3150 420 3150 {}
@@ -689,141 +645,59 @@ N 380 3120 380 3680 {}
 N 0 3300 180 3300 {}
 N 0 3500 380 3500 {}
 N 420 3150 420 3460 {}
-N 420 3460 680 3460 {}
-N 680 3460 880 3460 {}
-N 880 3460 1080 3460 {}
-N 1080 3460 1280 3460 {}
-N 1280 3460 1580 3460 {}
-N 1580 3460 1580 3680 {}
+C {lab_pin.sym} 0 3300 0 0 {name=l301 lab=phase1_bar}
+C {lab_pin.sym} 0 3500 0 0 {name=l302 lab=phase2_bar}
+C {lab_pin.sym} 420 3460 0 1 {name=l303 lab=busy}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 3120 0 0 {name=MRUNPA l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3120 0 0 {name=MRUNPB l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 3260 0 0 {name=MRUNPC l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3560 0 0 {name=MRUNNA l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3680 0 0 {name=MRUNNB l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 3680 0 0 {name=MRUNNC l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 720 3090 720 3000 {}
-N 720 3150 720 3170 {}
-N 720 3230 720 3250 {}
-N 720 3310 720 3330 {}
-N 720 3390 720 3420 {}
-N 720 3420 920 3420 {}
-N 920 3420 920 3390 {}
-N 920 3330 920 3310 {}
-N 920 3250 920 3230 {}
-N 920 3170 920 3150 {}
-N 920 3090 920 3060 {}
-N 920 3060 1120 3060 {}
-N 1120 3060 1120 3090 {}
-N 1120 3150 1120 3170 {}
-N 1120 3230 1120 3250 {}
-N 1120 3310 1120 3330 {}
-N 1120 3390 1120 3420 {}
-N 1120 3420 1320 3420 {}
-N 1320 3420 1320 3390 {}
-N 1320 3330 1320 3310 {}
-N 1320 3250 1320 3230 {}
-N 1320 3170 1320 3150 {}
-N 1320 3090 1320 3060 {}
-N 1320 3060 1620 3060 {}
-N 1620 3060 1620 3650 {}
-N 680 3120 680 3200 {}
-N 680 3200 680 3280 {}
-N 680 3280 680 3360 {}
-N 680 3360 680 3460 {}
-N 880 3120 880 3200 {}
-N 880 3200 880 3280 {}
-N 880 3280 880 3360 {}
-N 880 3360 880 3460 {}
-N 1080 3120 1080 3200 {}
-N 1080 3200 1080 3280 {}
-N 1080 3280 1080 3360 {}
-N 1080 3360 1080 3460 {}
-N 1280 3120 1280 3200 {}
-N 1280 3200 1280 3280 {}
-N 1280 3280 1280 3360 {}
-N 1280 3360 1280 3460 {}
+N 1020 3090 1020 3000 {}
+N 720 3150 870 3150 {}
+N 870 3150 1020 3150 {}
+N 870 3150 870 3230 {}
 N 720 3120 820 3120 {}
-N 720 3200 820 3200 {}
-N 720 3280 820 3280 {}
-N 720 3360 820 3360 {}
-N 820 3360 820 3000 {}
-N 920 3120 1020 3120 {}
-N 920 3200 1020 3200 {}
-N 920 3280 1020 3280 {}
-N 920 3360 1020 3360 {}
-N 1020 3360 1020 3000 {}
-N 1120 3120 1220 3120 {}
-N 1120 3200 1220 3200 {}
-N 1120 3280 1220 3280 {}
-N 1120 3360 1220 3360 {}
-N 1220 3360 1220 3000 {}
-N 1320 3120 1420 3120 {}
-N 1320 3200 1420 3200 {}
-N 1320 3280 1420 3280 {}
-N 1320 3360 1420 3360 {}
-N 1420 3360 1420 3000 {}
-N 1620 3710 1620 3800 {}
-N 1620 3680 1720 3680 {}
-N 1720 3680 1720 3800 {}
-N 1800 3710 1800 3800 {}
-N 1800 3650 1800 3560 {}
-N 1800 3560 1620 3560 {}
-N 1620 3400 1880 3400 {}
-N 1920 3090 1920 3000 {}
-N 1920 3150 1920 3170 {}
-N 1920 3230 1920 3570 {}
-N 1920 3630 1920 3650 {}
-N 1920 3710 1920 3800 {}
-N 1880 3120 1880 3200 {}
-N 1880 3200 1880 3600 {}
-N 1880 3600 1880 3680 {}
-N 1920 3120 2020 3120 {}
-N 1920 3200 2020 3200 {}
-N 2020 3200 2020 3000 {}
-N 1920 3600 2020 3600 {}
-N 1920 3680 2020 3680 {}
-N 2020 3600 2020 3800 {}
-N 1920 3160 2220 3160 {}
-N 2220 3160 2220 3210 {}
-N 2220 3270 2220 3800 {}
-N 2180 3240 2180 3400 {}
-N 2220 3240 2320 3240 {}
-N 2320 3240 2320 3000 {}
-N 1920 3640 2420 3640 {}
-N 2420 3640 2420 3590 {}
-N 2420 3530 2420 3000 {}
-N 2380 3560 2380 3400 {}
-N 2420 3560 2520 3560 {}
-N 2520 3560 2520 3800 {}
-N 1920 3400 2780 3400 {}
-N 2620 3400 2620 3430 {}
-N 2620 3490 2620 3800 {}
-N 2820 3090 2820 3000 {}
-N 2820 3710 2820 3800 {}
-N 2820 3150 2820 3650 {}
-N 2780 3120 2780 3680 {}
-N 2820 3120 2920 3120 {}
-N 2920 3120 2920 3000 {}
-N 2820 3680 2920 3680 {}
-N 2920 3680 2920 3800 {}
-N 2820 3400 3080 3400 {}
-N 3120 3090 3120 3000 {}
-N 3120 3710 3120 3800 {}
-N 3120 3150 3120 3650 {}
-N 3080 3120 3080 3680 {}
-N 3120 3120 3220 3120 {}
-N 3220 3120 3220 3000 {}
-N 3120 3680 3220 3680 {}
-N 3220 3680 3220 3800 {}
-N 3120 3400 3380 3400 {}
-N 3240 3400 3240 3300 {}
-N 3420 3090 3420 3000 {}
-N 3420 3710 3420 3800 {}
-N 3420 3150 3420 3650 {}
-N 3380 3120 3380 3680 {}
-N 3420 3120 3520 3120 {}
-N 3520 3120 3520 3000 {}
-N 3420 3680 3520 3680 {}
-N 3520 3680 3520 3800 {}
-N 3420 3400 3480 3400 {}
-C {lab_pin.sym} 3480 3400 0 1 {name=l61 lab=run}
-C {lab_pin.sym} 1580 3680 0 0 {name=l201 lab=clear}
-C {lab_pin.sym} 1800 3650 0 1 {name=l202 lab=release}
-C {lab_pin.sym} 1920 3150 0 1 {name=l203 lab=trigger_up}
-C {lab_pin.sym} 1920 3650 0 1 {name=l204 lab=trigger_down}
-C {lab_pin.sym} 2620 3430 0 1 {name=l205 lab=release_bar}
-C {lab_pin.sym} 2820 3150 0 1 {name=l206 lab=release_again}
+N 820 3120 820 3000 {}
+N 1020 3120 1120 3120 {}
+N 1120 3120 1120 3000 {}
+N 870 3260 970 3260 {}
+N 870 3290 870 3500 {}
+N 720 3500 870 3500 {}
+N 870 3500 1020 3500 {}
+N 1020 3500 1020 3530 {}
+N 720 3500 720 3650 {}
+N 720 3710 720 3800 {}
+N 720 3680 820 3680 {}
+N 820 3680 820 3800 {}
+N 1020 3590 1020 3650 {}
+N 1020 3710 1020 3800 {}
+N 1020 3560 1120 3560 {}
+N 1020 3680 1120 3680 {}
+N 1120 3680 1120 3800 {}
+N 1020 3500 1200 3500 {}
+C {lab_pin.sym} 680 3120 0 0 {name=l304 lab=reset}
+C {lab_pin.sym} 980 3120 0 0 {name=l305 lab=busy}
+C {lab_pin.sym} 830 3260 0 0 {name=l306 lab=RST}
+C {lab_pin.sym} 970 3260 0 1 {name=l307 lab=VDD}
+C {lab_pin.sym} 980 3560 0 0 {name=l308 lab=reset}
+C {lab_pin.sym} 980 3680 0 0 {name=l309 lab=busy}
+C {lab_pin.sym} 680 3680 0 0 {name=l310 lab=RST}
+C {lab_pin.sym} 1120 3560 0 1 {name=l311 lab=VSS}
+C {lab_pin.sym} 1200 3500 0 1 {name=l312 lab=run}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3120 0 0 {name=MRSTP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3680 0 0 {name=MRSTN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1420 3090 1420 3000 {}
+N 1420 3710 1420 3800 {}
+N 1420 3150 1420 3650 {}
+N 1380 3120 1380 3680 {}
+N 1420 3120 1520 3120 {}
+N 1520 3120 1520 3000 {}
+N 1420 3680 1520 3680 {}
+N 1520 3680 1520 3800 {}
+N 1300 3400 1380 3400 {}
+N 1420 3400 1600 3400 {}
+C {lab_pin.sym} 1300 3400 0 0 {name=l313 lab=run}
+C {lab_pin.sym} 1600 3400 0 1 {name=l314 lab=reset}

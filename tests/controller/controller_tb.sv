@@ -1,19 +1,21 @@
-// Self-checking testbench of test_controller, with its own reference model
+// Self-checking testbench of channel_logic, with its own reference models
 `timescale 1ns / 1ns
 
 module controller_tb;
 
   localparam int HALF = 10000;  // 50 kHz
+  localparam int PERIOD = 2 * HALF;
   localparam int SEED = 20260;
+  localparam int SEQUENCER_SEED = 4711;
 
-  logic CLK = 1'b0, TEN = 1'b0, TDI = 1'b0;
-  wire TDO, INJP, INJN;
+  logic CLK = 1'b0, TEN = 1'b0, TDI = 1'b0, EN = 1'bx, BIASOK = 1'bx;
+  wire TDO, INJP, INJN, RST;
 
-  test_controller dut (.CLK, .TEN, .TDI, .TDO, .INJP, .INJN);
+  channel_logic dut (.CLK, .EN, .BIASOK, .TEN, .TDI, .TDO, .INJP, .INJN, .RST);
 
   always #HALF CLK = !CLK;
 
-  int failures = 0, checks = 0, seed = SEED;
+  int failures = 0, checks = 0, seed = SEED, sequencer_seed = SEQUENCER_SEED;
 
   task automatic expect_equal(input string what, input logic got, input logic wanted);
     checks++;
@@ -72,11 +74,81 @@ module controller_tb;
       endcase
     end
 
+  // reference model of the reset sequencer
+  // RST is set while EN or BIASOK is low, and falls at the falling edge 2.5
+  // periods after the first rising edge that sees both high.
+  localparam int RELEASE = 5 * HALF;
+  logic model_rst = 1'b1, model_enabled = 1'b0;
+  realtime model_release = -1, enable_rise = -1, enable_fall = -1;
+  int releases = 0, restarts = 0;
+  logic [7:0] release_phases = '0;
+
+  function automatic logic both_high();
+    return EN === 1'b1 && BIASOK === 1'b1;
+  endfunction
+
+  task automatic check_release(input realtime due);
+    #(RELEASE - 1);
+    if (model_release == due) expect_equal("RST just before its release", RST, 1'b1);
+    #2;
+    if (model_release == due) expect_equal("RST just after its release", RST, 1'b0);
+  endtask
+
+  always @(EN, BIASOK)
+    if (!both_high()) begin
+      if (model_release >= 0) restarts++;
+      model_rst = 1'b1;
+      model_enabled = 1'b0;
+      model_release = -1;
+      enable_fall = $realtime;
+      fork
+        begin
+          #1;
+          if (!both_high()) expect_equal("RST just after EN or BIASOK fell", RST, 1'b1);
+        end
+      join_none
+    end else if (!model_enabled) begin
+      model_enabled = 1'b1;
+      enable_rise = $realtime;
+    end
+
+  always @(posedge CLK)
+    if (both_high() && model_release < 0) begin
+      model_release = $realtime + RELEASE;
+      fork
+        check_release(model_release);
+      join_none
+    end
+
+  always @(negedge CLK)
+    if (both_high() && $realtime == model_release) begin
+      model_rst = 1'b0;
+      releases++;
+      release_phases[(longint'(enable_rise) - HALF) % PERIOD / (PERIOD / 8)] = 1'b1;
+    end
+
+  // RST rises only as EN or BIASOK falls, and falls only at its release edge
+  always @(RST) begin
+    if (RST === 1'b1 && $realtime != enable_fall) begin
+      failures++;
+      $display("fail at %0t ns: RST rose while EN and BIASOK stayed high", $time);
+    end
+    if (RST === 1'b0 && $realtime != model_release) begin
+      failures++;
+      $display("fail at %0t ns: RST fell away from its release edge", $time);
+    end
+    if (RST !== 1'b0 && RST !== 1'b1) begin
+      failures++;
+      $display("fail at %0t ns: RST is %b", $time, RST);
+    end
+  end
+
   // compare a quarter period after every edge
   always @(CLK) begin
     logic high;
     high = CLK;
     #(HALF / 2);
+    expect_equal("RST", RST, model_rst);
     expect_equal("TDO", TDO, model_tdo);
     expect_equal("INJP", INJP, model_active() && (high ? !model_negative : model_negative));
     expect_equal("INJN", INJN, model_active() && (high ? model_negative : !model_negative));
@@ -166,7 +238,7 @@ module controller_tb;
 
   localparam logic [1:0] IDLE = 2'd0, PLUS = 2'd1, MINUS = 2'd2, STEP = 2'd3;
 
-  initial begin
+  task automatic controller_run();
     logic [7:0] frame;
     int kind, cut;
 
@@ -254,10 +326,120 @@ module controller_tb;
       end
     end
     wait_periods(40);
+  endtask
+
+  // sequencer stimulus
+  // EN and BIASOK change an odd number of ns after a rising edge, so never at
+  // a clock edge or at the compare times a quarter period after one, where
+  // the model and the RTL would race.
+  function automatic int sequencer_pick(input int count);
+    return ($random(sequencer_seed) & 32'h7fffffff) % count;
+  endfunction
+
+  task automatic after_rise(input int offset);
+    @(posedge CLK);
+    #offset;
+  endtask
+
+  task automatic hold(input int periods);
+    repeat (periods) @(posedge CLK);
+  endtask
+
+  task automatic sequencer_run();
+    int low;
+    int phases[$] = '{1251, 3751, 6251, 8751, 11251, 13751, 16251, 18751, 51, HALF - 49, HALF + 51, PERIOD - 49};
+    int glitches[$] = '{3001, HALF - 101, HALF + 1001, PERIOD - 151};
+
+    // power-up, EN before BIASOK
+    #(HALF / 4 + 1) {EN, BIASOK} = 2'b00;
+    hold(2);
+    after_rise(7001);
+    EN = 1'b1;
+    hold(2);
+    after_rise(3001);
+    BIASOK = 1'b1;
+    hold(5);
+
+    // EN rising at every eighth of the period and next to each edge
+    foreach (phases[i]) begin
+      after_rise(7001);
+      EN = 1'b0;
+      after_rise(phases[i]);
+      EN = 1'b1;
+      hold(4);
+    end
+
+    // 100 ns BIASOK glitches while running
+    foreach (glitches[i]) begin
+      after_rise(glitches[i]);
+      BIASOK = 1'b0;
+      #100 BIASOK = 1'b1;
+      hold(5);
+    end
+
+    // glitches while the release is counted, and in its last half period
+    after_rise(4001);
+    EN = 1'b0;
+    after_rise(4001);
+    EN = 1'b1;
+    after_rise(6001);
+    BIASOK = 1'b0;
+    #200 BIASOK = 1'b1;
+    hold(2);
+    after_rise(HALF + 2001);
+    EN = 1'b0;
+    #30 EN = 1'b1;
+    hold(5);
+
+    // EN toggled while running
+    after_rise(12001);
+    EN = 1'b0;
+    after_rise(12001);
+    EN = 1'b1;
+    hold(5);
+
+    // both low, BIASOK back first, EN toggled while BIASOK is low
+    after_rise(2001);
+    EN = 1'b0;
+    #2000 BIASOK = 1'b0;
+    after_rise(1001);
+    EN = 1'b1;
+    after_rise(5001);
+    EN = 1'b0;
+    after_rise(9001);
+    BIASOK = 1'b1;
+    after_rise(15001);
+    EN = 1'b1;
+    hold(5);
+
+    // random drops of EN, BIASOK or both from a fixed seed
+    for (int drop = 0; drop < 300; drop++) begin
+      low = sequencer_pick(3) == 0 ? 2 * sequencer_pick(50) + 20 : 2 * sequencer_pick(2 * PERIOD) + 2;
+      after_rise(2 * sequencer_pick(HALF) + 1);
+      case (sequencer_pick(3))
+        0: EN = 1'b0;
+        1: BIASOK = 1'b0;
+        default: {EN, BIASOK} = 2'b00;
+      endcase
+      #low {EN, BIASOK} = 2'b11;
+      hold(sequencer_pick(7));
+    end
+    hold(5);
+  endtask
+
+  initial begin
+    fork
+      controller_run();
+      sequencer_run();
+    join
 
     expect_equal("frames accepted by the model", model_accepted > 400 / 2, 1'b1);
     expect_equal("frames rejected by the model", model_rejected > 400 / 10, 1'b1);
+    expect_equal("releases from every eighth of the period", release_phases == 8'hff, 1'b1);
+    expect_equal("releases by the model", releases > 100, 1'b1);
+    expect_equal("restarts by the model", restarts > 100, 1'b1);
     $display("accepted %0d frames, rejected %0d", model_accepted, model_rejected);
+    $display("released RST %0d times, restarted %0d times", releases, restarts);
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
     $finish;

@@ -8,12 +8,12 @@ INP --10k--+                                     +--|Cfb|--+
            +--[TG x4]-----+--||------+-----+--[ota + cmfb]--+--------[TG x4]-----ZP--R--+-- OUTP
 INN --10k--+  PH1/PH2     AN   Cin   |  XN     |             |  YP       PO1/PO2     ZN--R--+-- OUTN
               PN1/PN2          Ctest (VTEST/VSS, INJP/INJN)                        (Cf across OUTP-OUTN)
-CLK --> clock_gen --> PH1 PH2 (INP side), PN1 PN2 (INN side), PO1 PO2, complements, RST
-IBIAS (1 uA) --> ota bias --> BN, PRB, BIASOK ;  cmfb --> VCM, CMC ;  EN static pin
-TEN, TDI --> test_controller --> INJP, INJN (Ctest) ;  TDO
+CLK, RST --> clock_gen --> PH1 PH2 (INP side), PN1 PN2 (INN side), PO1 PO2, complements
+IBIAS (1 uA) --> ota bias --> BN, PRB, BIASOK ;  cmfb --> VCM, CMC
+channel logic: EN, BIASOK --> reset_sequencer --> RST ;  TEN, TDI --> test_controller --> INJP, INJN (Ctest), TDO
 ```
 
-The OTA with its bias (ota), the common-mode feedback (cmfb) and the input modulator (chopper_in) are drawn as Magic scripts in layout/ and every channel bench simulates their extracted netlists (capacitance only). clock_gen, cap_network, chopper_out and lowpass are simulated from their schematics. The test-mode controller is simulated from its RTL in ngspice's d_cosim, with the kit's standard-cell buffers on its outputs.
+The OTA with its bias (ota), the common-mode feedback (cmfb) and the input modulator (chopper_in) are drawn as Magic scripts in layout/ and every channel bench simulates their extracted netlists (capacitance only). clock_gen, cap_network, chopper_out and lowpass are simulated from their schematics. The channel logic (the reset sequencer and the test-mode controller) is simulated from its RTL in ngspice's d_cosim, with the kit's standard-cell buffers on its outputs.
 
 | ota | cmfb | chopper_in |
 |---|---|---|
@@ -61,13 +61,13 @@ signoff/core.toml runs the kit's DRC and LVS on the three drawn cells (clean and
 
 | Command | What it does |
 |---|---|
-| `make cosim` | the test-mode controller for ngspice's d_cosim, built by Verilator into build/cosim (part of `make netlist`) |
+| `make cosim` | the channel logic for ngspice's d_cosim, built by Verilator into build/cosim, once for one channel and once for a pair (part of `make netlist`) |
 | `make sim` | the channel at tt with a 1 mV input: prints gain, offset and supply current |
 | `make layout` | the drawn cells' GDS into build/layout, from the Magic scripts in layout/ |
 | `make layout-rules` | LU.b and the wide-metal spacing rules on every GDS in build/layout, with the location of each violation |
-| `make controller-bench` | the test-mode controller's self-checking testbench (tests/controller/controller_tb.sv) on its RTL in Icarus: prints failures and checks |
-| `make controller-flow` | the controller through the stock OpenROAD flow into build/controller_flow: prints routing violations and the worst setup and hold slack at the slow and fast corners |
-| `make controller-reset` | the controller routed again into build/controller_reset, then its netlist in Icarus through a reset: prints the outputs left unknown |
+| `make controller-bench` | the channel logic's self-checking testbench (tests/controller/controller_tb.sv) on its RTL in Icarus, controller and reset sequencer: prints failures and checks |
+| `make controller-flow` | the channel logic through the stock OpenROAD flow into build/controller_flow: prints routing violations and the worst setup and hold slack at the slow and fast corners |
+| `make controller-reset` | the channel logic routed again into build/controller_reset, then its netlist in Icarus through a reset: prints the outputs left unknown |
 | `make crossings` | the runs outside CI (crossing corners, input DC level over mismatch at ss_cold, overload, input common mode, 10 ms at full scale), recorded in doc/crossings.rst |
 | `make check` | what CI runs: netlists, pytest, the drawn cells and their layout rules, then `signoff run` on every configuration in signoff/ |
 | `python3 doc/datasheet_plots.py` | the datasheet's plots from the waveforms of the last `signoff run` (needs matplotlib, requirements-doc.txt) |
@@ -79,14 +79,14 @@ The project needs xschem, ngspice 45, Magic, KLayout, Icarus Verilog, Verilator 
 | Path | Contents |
 |---|---|
 | xschem/ | the seven leaf cells as xschem schematics |
-| spice/batchopexg.spice | the channel, hand-written SPICE joining the leaf cells and the controller |
-| spice/test_controller.spice | the test-mode controller in d_cosim, with its bridges and buffers |
-| rtl/ | the test-mode controller in SystemVerilog, and its wrapper for d_cosim |
-| flow/ | the controller's flow configuration, constraints, routing tracks, timing script and the script that runs them |
+| spice/batchopexg.spice | the channel, hand-written SPICE joining the leaf cells and the channel logic |
+| spice/channel_logic.spice | the channel logic in d_cosim, with its bridges and buffers, for one channel and for a pair |
+| rtl/ | the channel logic (reset sequencer and test-mode controller) in SystemVerilog, and its wrappers for d_cosim |
+| flow/ | the channel logic's flow configuration, constraints, routing tracks, timing script and the script that runs them |
 | layout/ | one Magic script for each drawn cell |
 | benches/ | plain ngspice decks, one for each bench of the specification, and the block decks of the model bench |
 | batchopexg/ | the figures computed from the benches' waveforms (Fourier gain, settling, chopped noise floor, phase margin, test-mode gain), the figures of the controller's flow, the model of the channel with its bench, and the layout rules script |
 | signoff/ | the sign-off configurations (batchopexg.toml for the channel, core.toml for the drawn cells), the locked limits and the pending list |
 | crossings/ | the configuration of the runs outside CI |
-| tests/ | pytest for the measurement code and the model, its cases, the planted faults, and the controller's testbench and reset test (tests/controller/) |
+| tests/ | pytest for the measurement code and the model, its cases, the planted faults, and the channel logic's testbench, reset test and its planted case (tests/controller/) |
 | doc/ | the datasheet, the channel, the test-mode controller, the model, the design review table, the design notes, the runs outside CI, and the scripts that draw the pictures in doc/images |
