@@ -40,7 +40,7 @@ def deck(name, folder, header, netlist):
     body = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
     for line in lines[1:]:
         include = re.match(r"(?i)\.include\s+(\S+)\s*$", line)
-        if include and not os.path.isabs(include[1]):
+        if include and not os.path.isabs(os.path.expandvars(include[1])):
             line = f'.include "{ROOT / include[1]}"'
         if line.strip().lower() != ".end":
             body.append(line)

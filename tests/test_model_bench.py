@@ -47,6 +47,14 @@ def test_deck_has_one_thread_the_corner_and_whole_paths(tmp_path):
     assert lines[-1] == ".end" and lines.count(".end") == 1
 
 
+def test_deck_keeps_an_include_from_the_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    lines = model_bench.deck("model_clock", tmp_path, "/run/header.spice", "/run/cells.spice").read_text().splitlines()
+    kit = [line for line in lines if "sg13g2_stdcell.spice" in line]
+    assert kit == [".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+    assert f'.include "{model_bench.ROOT}/benches/fixture_chopped.spice"' in lines
+
+
 def test_converged_run_passes(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, CASES / "converged_op_run.log")
     assert "gmin stepping completed" in model_bench.simulate("model_caps", tmp_path, "h", "n")

@@ -69,6 +69,7 @@ signoff/core.toml runs the kit's DRC and LVS on the three drawn cells (clean and
 | `make controller-flow` | the channel logic through the stock OpenROAD flow into build/controller_flow: prints routing violations and the worst setup and hold slack at the slow and fast corners |
 | `make controller-reset` | the channel logic routed again into build/controller_reset, then its netlist in Icarus through a reset: prints the outputs left unknown |
 | `make crossings` | the runs outside CI (crossing corners, input DC level over mismatch at ss_cold, overload, input common mode, 10 ms at full scale), recorded in doc/crossings.rst |
+| `make release-sweep` | the first 150 us of a channel deck at every crossing and of 60 mismatch decks at tt on seeds that CI does not use, for the release of reset, recorded in doc/crossings.rst |
 | `make check` | what CI runs: netlists, pytest, the drawn cells and their layout rules, then `signoff run` on every configuration in signoff/ |
 | `python3 doc/datasheet_plots.py` | the datasheet's plots from the waveforms of the last `signoff run` (needs matplotlib, requirements-doc.txt) |
 
