@@ -3,8 +3,8 @@ Runs outside CI
 
 ``make crossings`` runs each block's shortest benches at the crossings of
 the specification's ranges and a few longer cases, through
-crossings/crossings.toml. The results below are from the run of 2026-12-26
-(``make crossings`` on commit 8de1a1e, 48 minutes on 8 cores) on the channel
+crossings/crossings.toml. The results below are from the run of 2026-12-27
+(``make crossings`` on commit acd4b18, 68 minutes on 8 cores) on the channel
 with ota, cmfb and chopper_in from their extracted layouts and the other
 cells from their schematics. Failures are recorded as they came.
 
@@ -25,7 +25,7 @@ ff_cold_wcs is fast devices at -20 C and 1.32 V with passives at wcs.
    * - tran_dc gain, dB (39.5 to 40.5)
      - 40.04
      - 40.00
-     - 40.11
+     - 40.10
    * - tran_dc supply current, uA
      - 41.6
      - 36.8
@@ -47,20 +47,16 @@ ff_cold_wcs is fast devices at -20 C and 1.32 V with passives at wcs.
      - 87.8
      - 73.9
    * - startup with 2.5 mV in, EN late and tied high, us (at most 500)
-     - fails: the output ends at 235.92 mV, below the 236.0 mV that 39.5 dB
+     - fails: the output ends at 235.93 mV, below the 236.0 mV that 39.5 dB
        gives with 2.5 mV in, and still falls about 0.3 mV every 100 us
-     - no figure: the run stops with "timestep too small" at 72.1 us, at the
-       release of reset
-     - 166.0 and 175.7
+     - 149.0 and 149.6
+     - 186.2 and 195.6
 
 At ff_hot_low the channel reads 40.04 dB with 1 mV in but only about
 39.5 dB with 2.5 mV in, still falling at the end of the 600 us run: at the
 low supply and 85 C the full-scale swing loses gain. CI's corners do not
 include this crossing (gain_fullscale reads 39.93 to 40.25 dB at tt, ss_hot,
-ss_cold and ff_cold). It is listed in signoff/pending as crossing_startup. The
-ss_cold_bcs startup run is one of the runs that stop at the release of reset
-(timestep_inp in signoff/pending); it settled in 147.8 and 149.1 us in the
-run of 2026-12-25, before the cmfb's RZ and CC changed.
+ss_cold and ff_cold). It is listed in signoff/pending as crossing_startup.
 
 CMFB loop at the other crossings
 --------------------------------
@@ -152,3 +148,34 @@ The common-mode case sets the input port's limit for a moving common mode
 (doc/channel.rst): 100 mV peak at the electrodes, at ss_cold, where the tail
 has the least headroom. The overload miss at ss_cold is listed in
 signoff/pending as crossing_overload.
+
+Release of reset
+----------------
+
+``make release-sweep`` runs the first 150 us of a channel deck (inputs
+shorted, EN high through the supply ramp) at every corner of
+crossings/crossings.toml and over 60 mismatch samples at tt on the seeds that
+``--seed 1`` draws (10001 to 10060), which CI does not use. It reads when RST
+falls and how long the first INN-side phase after it lasts, so a runt phase
+at the release would show. The run of 2026-12-27 on commit acd4b18 took
+about 12 minutes on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Stopped
+     - RST falls
+     - First phase after reset
+   * - 13 corners (tt, ss_cold and the 11 crossings)
+     - none
+     - 74.771 us at each
+     - 9.987 to 9.994 us (at least 9.9)
+   * - 60 mismatch samples at tt
+     - none
+     - 74.771 us at each
+     - 9.990 to 9.992 us
+
+BIASOK rises before the second rising CLK edge (24.77 us) at every corner,
+so RST falls at the same falling edge everywhere. The first phase is the
+10 us half period less the break-before-make gap.

@@ -13,10 +13,9 @@ electrodes.
 .. image:: images/gain.png
 
 The gain plot is the model's (doc/model.rst), with the parameters that the
-model bench measured at each corner in the CI run of commit 0820f77
-(2026-12-26), before the cmfb's loop zero was resized. The model's gain row
-reads 39.73 to 40.03 dB over the four corners in both that run and the run
-of fc7f41c.
+model bench measured at each corner in the CI run of commit acd4b18
+(2026-12-27). The model's gain row reads 39.73 to 40.03 dB over the four
+corners in that run.
 
 Operation
 ---------
@@ -131,7 +130,7 @@ Results
 -------
 
 Every figure comes from ``signoff run signoff/batchopexg.toml`` inside
-``.ci/run`` on a fresh clone of commit fc7f41c on 2026-12-26 (spec/table.md
+``.ci/run`` on a fresh clone of commit acd4b18 on 2026-12-27 (spec/table.md
 and spec/values.csv of that run, under build/signoff/batchopexg). "Extracted
 core" means ota, cmfb and chopper_in from their extracted layouts
 (capacitance only) and the other cells from their schematics. The white floor
@@ -149,13 +148,13 @@ is an estimate from .noise of the unchopped loop. CMRR and PSRR refer the
      - Source
    * - DC gain, 1 mV in
      - 39.5 to 40.5 dB
-     - 39.96 to 40.13 dB
+     - 39.96 to 40.12 dB
      - all four
      - extracted core
    * - gain at 1 kHz, 2 mVpp
      - 39.5 to 40.5 dB
-     - 39.80 to 40.05 dB (the tt and ss_cold runs stop, see below)
-     - ss_hot, ff_cold
+     - 39.80 to 40.05 dB
+     - all four
      - extracted core
    * - DC gain, 2.5 mV in
      - 39.5 to 40.5 dB
@@ -174,17 +173,17 @@ is an estimate from .noise of the unchopped loop. CMRR and PSRR refer the
      - model
    * - residual offset, abs(mean) + 3 sigma
      - at most 50 uV
-     - 0.97 uV, of 19 (one run stops)
+     - 1.13 uV
      - tt, 20 samples
      - extracted core
    * - CMRR at 1 kHz
      - at least 60 dB
-     - 105.2 dB, worst of 20
+     - 103.5 dB, worst of 20
      - tt, 20 samples
      - extracted core
    * - PSRR at 1 kHz
      - at least 60 dB
-     - 104.4 dB, worst of 16 (four runs stop)
+     - 103.6 dB, worst of 20
      - tt, 20 samples
      - extracted core
    * - supply current
@@ -194,8 +193,8 @@ is an estimate from .noise of the unchopped loop. CMRR and PSRR refer the
      - extracted core
    * - start-up from EN, output within 2%
      - at most 500 us
-     - 197.2 us (the tt and ss_hot runs stop)
-     - worst of ss_cold, ff_cold
+     - 196.2 us
+     - worst of four
      - extracted core
    * - OTA loop phase margin, running loop (chopper phases held)
      - at least 55 deg
@@ -221,25 +220,22 @@ is an estimate from .noise of the unchopped loop. CMRR and PSRR refer the
      - extracted core
    * - model gain minus transistor gain
      - -0.2 to 0.2 dB
-     - -0.049 to +0.022 dB
+     - -0.048 to +0.009 dB
      - all four
      - model and extracted core
    * - test-mode gain against signal-path gain
      - -1 to 1 % (stretch)
-     - 2.06 to 2.51 % (missed)
+     - 1.99 to 2.51 % (missed)
      - all four
-     - extracted core, controller RTL
-   * - controller timing, 5% derate
+     - extracted core, logic RTL
+   * - channel logic timing, 5% derate
      - slack at least 0
-     - setup 4.76 ns, hold 0.085 ns
+     - setup 4.73 ns, hold 0.083 ns
      - slow and fast
-     - routed controller
+     - routed channel logic
 
-Some transient runs stop in ngspice with "timestep too small" (9 of about
-130 in that run, 7 of them at the release of reset), so one offset sample,
-four PSRR samples and the runs of the 1 kHz gain at tt and ss_cold and of
-start-up at tt and ss_hot gave no figure. signoff/pending lists them, and
-doc/design_notes.rst records what is known of the cause. The test-mode gain
+Every transient of that run ran to its end, and both configurations ended
+SIGNOFF PASS. The test-mode gain
 reads 2 to 2.5% high, mostly from 0.5 fF of coupling from each Ctest bottom
 plate to the OTA input in the drawn chopper_in and from the injection's
 timing against the input chopper (doc/design_notes.rst, Test mode), so a
@@ -250,7 +246,7 @@ Area
 ----
 
 Areas of the drawn cells, from ``signoff run signoff/core.toml`` in the CI
-run of fc7f41c on 2026-12-26, and of the routed channel logic from its flow run
+run of acd4b18 on 2026-12-27, and of the routed channel logic from its flow run
 (doc/controller.rst). They are reported, not limited.
 
 .. list-table::
@@ -283,9 +279,7 @@ Plots
 -----
 
 doc/datasheet_plots.py drew these from the waveforms of the CI run of
-0820f77, before the cmfb's loop zero was resized (the start-up run at tt
-stops in the run of fc7f41c, so the plots were not redrawn from it):
-the model's gain against frequency with the parameters that the model bench
+acd4b18 (2026-12-27): the model's gain against frequency with the parameters that the model bench
 measured at each corner, start-up at tt with 2.5 mV in (extracted core), and
 the input noise of the unchopped loop at ss_hot with the chopped floor
 (extracted core).

@@ -483,7 +483,13 @@ Release of reset moved into the channel logic
    reset waited for the next gap each time. With the same hand-made decks
    as above (the first 150 us at tt, not kept), psrr on seeds 101 to 140,
    cmrr on 141 to 160 and inputs shorted on 161 to 180, none of 80 stopped,
-   where 4 of the 40 psrr decks had stopped with the trigger.
+   where 4 of the 40 psrr decks had stopped with the trigger. In the CI run
+   of acd4b18 (2026-12-27) every transient ran to its end, and the runs
+   outside CI are in doc/crossings.rst. The CI run before it (8afbb8a)
+   failed at the model bench, whose clock deck now includes the kit's
+   standard cells through $PDK_ROOT for the RST buffer: the deck writer
+   took that path as one inside the project. It now expands the variable
+   before it decides.
 
 Clock gate on the controller that saved nothing
    A run of tran_offset at tt with the controller's CLK input tied low took
@@ -673,8 +679,9 @@ Frame order in the test_mode bench
    before the signal-path read, which needs 11 periods to settle, so the run
    is 1104 us in place of 984 us. That deck also stopped at ss_cold with
    "timestep too small" at node inp at 85.5 us, at the release of reset
-   (timestep_inp in signoff/pending); it read 2.49%, 2.05% and 2.35% at tt,
-   ss_hot and ff_cold. The bench sends minus first.
+   (the release has since moved into the channel logic, above); it read
+   2.49%, 2.05% and 2.35% at tt, ss_hot and ff_cold. The bench sends minus
+   first.
 
 Test-mode gain above the signal-path gain
    At tt the test mode reads 2.49% more gain than the signal path, after the

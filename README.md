@@ -23,39 +23,39 @@ The pictures are written by doc/layout_png.py from build/layout after `make layo
 
 ## Results
 
-All figures below come from `.ci/run` on a fresh clone of commit fc7f41c on 2026-12-26: `signoff run signoff/batchopexg.toml` (build/signoff/batchopexg/spec/table.md and values.csv of that run) and, for the last three rows, `signoff run signoff/core.toml` in the same run. ota, cmfb and chopper_in are simulated from their extracted layouts (capacitance only) and clock_gen, cap_network, chopper_out and lowpass from their schematics, labelled "extracted core" below. signoff's table says "met on the schematic" for these rows, because kind models names every transistor figure so, while its notes list only the undrawn cells as simulated without a layout. The white floor is an estimate from .noise of the unchopped loop, as ngspice has no periodic noise analysis. CMRR and PSRR refer the 1 kHz output to the input by the nominal gain of 40 dB, which the gain rows hold within 0.5 dB. The test-mode controller runs from its RTL in d_cosim inside every channel bench.
+All figures below come from `.ci/run` on a fresh clone of commit acd4b18 on 2026-12-27: `signoff run signoff/batchopexg.toml` (build/signoff/batchopexg/spec/table.md and values.csv of that run) and, for the last three rows, `signoff run signoff/core.toml` in the same run. ota, cmfb and chopper_in are simulated from their extracted layouts (capacitance only) and clock_gen, cap_network, chopper_out and lowpass from their schematics, labelled "extracted core" below. signoff's table says "met on the schematic" for these rows, because kind models names every transistor figure so, while its notes list only the undrawn cells as simulated without a layout. The white floor is an estimate from .noise of the unchopped loop, as ngspice has no periodic noise analysis. CMRR and PSRR refer the 1 kHz output to the input by the nominal gain of 40 dB, which the gain rows hold within 0.5 dB. The channel logic (reset sequencer and test-mode controller) runs from its RTL in d_cosim inside every channel bench.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | DC gain, 1 mV in (function_tt) | 39.5 to 40.5 dB | 40.07 dB | tt | extracted core | met |
-| DC gain, 1 mV in (function) | 39.5 to 40.5 dB | 39.96 to 40.13 dB | all four | extracted core | met |
-| gain at 1 kHz, 2 mVpp | 39.5 to 40.5 dB | 39.80 to 40.05 dB | ss_hot, ff_cold | extracted core | pending: the tt and ss_cold runs stop (timestep too small) |
+| DC gain, 1 mV in (function) | 39.5 to 40.5 dB | 39.96 to 40.12 dB | all four | extracted core | met |
+| gain at 1 kHz, 2 mVpp | 39.5 to 40.5 dB | 39.80 to 40.05 dB | all four | extracted core | met |
 | white noise floor (estimate) | at most 60 nV/rtHz | 37.1 nV/rtHz | ss_hot | extracted core | met |
-| residual offset, \|mean\| + 3 sigma | at most 50 uV | 0.97 uV of 19 | tt, 20 samples | extracted core | pending: one sample stops |
-| CMRR at 1 kHz | at least 60 dB | 105.2 dB worst | tt, 20 samples | extracted core | met |
-| PSRR at 1 kHz | at least 60 dB | 104.4 dB worst of 16 | tt, 20 samples | extracted core | pending: four samples stop |
+| residual offset, \|mean\| + 3 sigma | at most 50 uV | 1.13 uV | tt, 20 samples | extracted core | met |
+| CMRR at 1 kHz | at least 60 dB | 103.5 dB worst | tt, 20 samples | extracted core | met |
+| PSRR at 1 kHz | at least 60 dB | 103.6 dB worst | tt, 20 samples | extracted core | met |
 | OTA loop phase margin, running loop (chopper phases held) | at least 55 deg | 128.9 deg worst of four; the reset configuration (unity-gain buffer) is not in this figure | all four | extracted core | met |
 | CMFB loop phase margin, running loop (chopper phases held), by double injection | at least 50 deg | 63.2 deg worst | all four | extracted core | met |
 | supply current | at most 60 uA | 40.0 uA | tt | extracted core | met |
-| startup, EN late and EN tied high | at most 500 us | 197.2 us worst | ss_cold, ff_cold | extracted core | pending: the tt and ss_hot runs stop |
-| model gain minus transistor gain | -0.2 to 0.2 dB | -0.049 to +0.022 dB | all four | model and extracted core | met |
+| startup, EN late and EN tied high | at most 500 us | 196.2 us worst | all four | extracted core | met |
+| model gain minus transistor gain | -0.2 to 0.2 dB | -0.048 to +0.009 dB | all four | model and extracted core | met |
 | integrated input noise, 0.5 Hz to 1 kHz (stretch) | at most 2.5 uVrms | 0.90 to 1.18 uVrms | all four | model | met |
-| test-mode gain against signal-path gain (stretch) | -1 to 1 % | 2.06 to 2.51 % | all four | extracted core, controller RTL | missed, pending |
-| controller testbench failures and checks | 0, at least 100 | 0 of 41,649 | | RTL | met |
-| controller outputs unknown after reset | 0 | 0 | | routed netlist | met |
-| controller routing violations, setup and hold slack (5% derate) | 0, at least 0 ns | 0, 4.76 ns, 0.085 ns | slow and fast | routed | met |
+| test-mode gain against signal-path gain (stretch) | -1 to 1 % | 1.99 to 2.51 % | all four | extracted core, logic RTL | missed, pending |
+| channel logic testbench failures and checks | 0, at least 100 | 0 of 56,196 | | RTL | met |
+| channel logic outputs unknown after reset, RST included | 0 | 0 | | routed netlist | met |
+| channel logic routing violations, setup and hold slack (5% derate) | 0, at least 0 ns | 0, 4.73 ns, 0.083 ns | slow and fast | routed | met |
 | input DC level (project row) | at most 50 mV | 5.3 mV worst | all four | extracted core | met |
 | input DC level, mismatch (project row) | at most 50 mV | 20.2 mV worst | tt, 20 samples | extracted core | met |
 | CMFB loop phase margin in reset, OTA a unity-gain buffer (project row) | at least 50 deg | 63.5 deg worst | all four | extracted core | met |
 | electrode current in reset, 300 mV between inputs (project row) | at most 100 nA | 0.69 nA worst | all four | extracted core | met |
 | DC gain, 2.5 mV in (project row) | 39.5 to 40.5 dB | 39.93 to 40.25 dB | all four | extracted core | met |
-| startup with 6 mV OTA offset (project row) | at most 500 us | 175.3 us | tt | extracted core | met |
+| startup with 6 mV OTA offset (project row) | at most 500 us | 176.6 us | tt | extracted core | met |
 | model gain at 1 kHz (project row) | 39.5 to 40.5 dB | 39.73 to 40.03 dB | all four | model | met |
 | ota DC gain, cell alone (core.toml) | at least 70 dB | 76.6 to 80.6 dB | tt, ss_cold, ff_cold | extracted ota | met |
 | cmfb VCM over VDD (core.toml) | 0.54 to 0.56 | 0.550 | tt, ss_cold, ff_cold | extracted cmfb | met |
 | input switch on-resistance (core.toml) | at most 2 kOhm | 1.31 kOhm worst | tt, ss_cold, ff_cold | extracted chopper_in | met |
 
-signoff/core.toml runs the kit's DRC and LVS on the three drawn cells (clean and matched) and its planted layout fault is caught; the four faults of batchopexg.toml were caught in the same CI run. That `.ci/run` took 38 minutes (2267 s in `make check`) on 8 cores and 276 CPU-minutes, over the 30 minutes and the 150 CPU-minutes aimed for, so a machine with 2 cores would not finish within CI's 120 minutes (signoff/pending, ci_wall_time). Nine of its transients stopped with "timestep too small", seven of them at the release of reset, so four rows above stand pending without their full set of runs. signoff/pending says why each pending row is open, doc/crossings.rst holds the runs outside CI, and doc/datasheet.rst is the datasheet.
+signoff/core.toml runs the kit's DRC and LVS on the three drawn cells (clean and matched) and its planted layout fault is caught; the four faults of batchopexg.toml were caught in the same CI run. Both configurations ended SIGNOFF PASS, and no transient stopped. That `.ci/run` took 60 minutes (3596 s in `make check`) on 8 cores and 429 CPU-minutes, over the 30 minutes and the 150 CPU-minutes aimed for, so a machine with 2 cores would not finish within CI's 120 minutes (signoff/pending, ci_wall_time). signoff/pending says why each open item is open, doc/crossings.rst holds the runs outside CI, and doc/datasheet.rst is the datasheet.
 
 ## Using it
 
