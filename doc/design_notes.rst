@@ -479,7 +479,7 @@ Release of reset moved into the channel logic
    ends its own reset only while both phases are off (an AOI gate that
    holds reset until the break-before-make gap), and leaving reset is an
    ordinary change to phase 2 with its 9 ns gap. In a block run at tt with
-   RST dropped in the middle of phase 2 or 1.5 ns before the CLK edge,
+   RST dropped in the middle of phase 2 or 0.9 ns before CLK crossed VDD/2,
    reset waited for the next gap each time. With the same hand-made decks
    as above (the first 150 us at tt, not kept), psrr on seeds 101 to 140,
    cmrr on 141 to 160 and inputs shorted on 161 to 180, none of 80 stopped,
