@@ -158,7 +158,7 @@ crossings/crossings.toml and over 60 mismatch samples at tt on the seeds that
 ``--seed 1`` draws (10001 to 10060), which CI does not use. It reads when RST
 falls and how long the first INN-side phase after it lasts, so a runt phase
 at the release would show. The run of 2026-12-27 on commit acd4b18 took
-about 12 minutes on 8 cores.
+about 12 minutes on 8 cores, with the extracted core as above.
 
 .. list-table::
    :header-rows: 1

@@ -481,8 +481,9 @@ Release of reset moved into the channel logic
    ordinary change to phase 2 with its 9 ns gap. In a block run at tt with
    RST dropped in the middle of phase 2 or 0.9 ns before CLK crossed VDD/2,
    reset waited for the next gap each time. With the same hand-made decks
-   as above (the first 150 us at tt, not kept), psrr on seeds 101 to 140,
-   cmrr on 141 to 160 and inputs shorted on 161 to 180, none of 80 stopped,
+   as above (the first 150 us at tt, extracted core, not kept), psrr on
+   seeds 101 to 140, cmrr on 141 to 160 and inputs shorted on 161 to 180,
+   none of 80 stopped,
    where 4 of the 40 psrr decks had stopped with the trigger. In the CI run
    of acd4b18 (2026-12-27) every transient ran to its end, and the runs
    outside CI are in doc/crossings.rst. The CI run before it (8afbb8a)
